@@ -1,0 +1,81 @@
+import os
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from measure import MeasureError
+from measure.data import figure, read_columns
+from measure.edges import count_between, crossings
+from measure.serial import read_word
+
+NAMES = ["osc_a", "osc_b", "sclk", "sdo", "dtr", "run", "cref", "ct", "crh", "vl_a", "vl_b"]
+REFERENCE_CYCLES = 256
+BITS = 9
+
+# capacitor and V_L buffer of each oscillator in each mode
+CAPACITORS = {"temp": {"a": ("cref", "vl_a"), "b": ("ct", "vl_b")},
+              "hum": {"a": ("cref", "vl_a"), "b": ("crh", "vl_b")}}
+
+
+def first_half_error(run, name, release, level):
+    """The first charging half period after release against the mean of the later ones, in percent."""
+    rises = crossings(run["x"], run[name], level)
+    falls = crossings(run["x"], run[name], level, rising=False)
+    rises, falls = rises[rises > release], falls[falls > release]
+    if falls.size < 6 or rises.size < 5:
+        raise MeasureError(f"{name} has too few edges after release")
+    steady = np.mean(falls[1:5] - rises[:4])
+    return 100 * ((falls[0] - release) / steady - 1)
+
+
+def main(mode):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    run = read_columns(folder / "conv.dat", NAMES)
+    time, level = run["x"], vddd / 2
+
+    releases = crossings(time, run["run"], vdda / 2)
+    if releases.size != 1:
+        raise MeasureError(f"run rose {releases.size} times, once expected")
+    release = releases[0]
+
+    reference, measuring = ("osc_a", "osc_b") if mode == "temp" else ("osc_b", "osc_a")
+    reference_edges = crossings(time, run[reference], level)
+    reference_edges = reference_edges[reference_edges > release]
+    if reference_edges.size < REFERENCE_CYCLES:
+        raise MeasureError(f"{reference_edges.size} reference edges after release, {REFERENCE_CYCLES} needed")
+    end = reference_edges[REFERENCE_CYCLES - 1]
+    edge_count = count_between(crossings(time, run[measuring], level), release, end)
+
+    ready = crossings(time, run["dtr"], level)
+    clock = crossings(time, run["sclk"], level)
+    if ready.size == 0 or clock.size == 0 or ready[0] > clock[0]:
+        raise MeasureError("DTR did not rise before the host's first SCLK edge")
+    code = read_word(time, run["sclk"], run["sdo"], level, BITS)
+
+    print(figure("code", code))
+    print(figure("edge_count", edge_count))
+    print(figure("code_error", abs(code - edge_count)))
+    print(figure("conversion_ms", 1e3 * (ready[0] - release)))
+
+    # state at release
+    distances = {}
+    for side, (capacitor, low) in CAPACITORS[mode].items():
+        distance = 1e3 * abs(np.interp(release, time, run[capacitor]) - np.interp(release, time, run[low]))
+        distances[side] = distance
+        print(figure(f"precharge_{side}_mv", distance))
+    print(figure("precharge_mv", max(distances.values())))
+    halves = {side: first_half_error(run, f"osc_{side}", release, level) for side in "ab"}
+    for side, error in halves.items():
+        print(figure(f"first_half_{side}_pct", error))
+    print(figure("first_half_pct", max(map(abs, halves.values()))))
+
+
+if __name__ == "__main__":
+    try:
+        if len(sys.argv) != 2 or sys.argv[1] not in CAPACITORS:
+            raise MeasureError("usage: conv.py temp|hum")
+        main(sys.argv[1])
+    except (MeasureError, KeyError) as error:
+        sys.exit(f"conv: {error}")

@@ -1,0 +1,32 @@
+idd: analog supply current of the whole circuit while converting, in each mode
+.include $ROOT/spice/trevik.spice
+
+* SUPPLIES
+vdda vdda 0 dc {vdd}
+vddd vddd 0 dc {vddd}
+
+* CONTROL PINS
+vrun run_src 0 pwl(0 0 60u 0 60.005u {vddd})
+rrun run_src run 1k
+vmode mode_src 0 dc 0
+rmode mode_src mode 1k
+
+* SENSOR AT 50 %RH
+csensor crh 0 26.585p
+
+xdut vdda vddd 0 crh run mode osc_a osc_b trevik
+
+* COUNTER INPUT LOADS
+cla osc_a 0 5f
+clb osc_b 0 5f
+
+.control
+set num_threads=1
+save v(osc_a) i(vdda)
+tran 200n 500u
+wrdata idd_temp.dat v(osc_a) i(vdda)
+alter vmode dc={vddd}
+tran 200n 500u
+wrdata idd_hum.dat v(osc_a) i(vdda)
+.endc
+.end

@@ -1,0 +1,33 @@
+supply: temperature-mode ratio of the whole analog circuit at 3.0 V and 3.6 V
+.include $ROOT/spice/trevik.spice
+
+* SUPPLIES
+vdda vdda 0 dc 3.0
+vddd vddd 0 dc {vddd}
+
+* CONTROL PINS
+* run is driven through 1 kohm with 5 ns edges, as the control logic would drive it.
+vrun run_src 0 pwl(0 0 60u 0 60.005u {vddd})
+rrun run_src run 1k
+vmode mode_src 0 dc 0
+rmode mode_src mode 1k
+
+* SENSOR AT 50 %RH
+csensor crh 0 26.585p
+
+xdut vdda vddd 0 crh run mode osc_a osc_b trevik
+
+* COUNTER INPUT LOADS
+cla osc_a 0 5f
+clb osc_b 0 5f
+
+.control
+set num_threads=1
+save v(osc_a) v(osc_b)
+tran 200n 1.1m
+wrdata supply_30.dat v(osc_a) v(osc_b)
+alter vdda dc=3.6
+tran 200n 1.1m
+wrdata supply_36.dat v(osc_a) v(osc_b)
+.endc
+.end
