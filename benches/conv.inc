@@ -35,7 +35,8 @@ cdtr dtr 0 5f
 set num_threads=1
 save v(osc_a) v(osc_b) v(sclk) v(sdo) v(dtr) v(xdut.run_hv) v(xdut.xcore.cref) v(xdut.xcore.ct) v(crh)
 + v(xdut.xcore.vl_a) v(xdut.xcore.vl_b)
-tran 250n 14.1m
+
+tran 200n 14.1m
 wrdata conv.dat v(osc_a) v(osc_b) v(sclk) v(sdo) v(dtr) v(xdut.run_hv) v(xdut.xcore.cref) v(xdut.xcore.ct) v(crh)
 + v(xdut.xcore.vl_a) v(xdut.xcore.vl_b)
 .endc

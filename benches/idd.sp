@@ -8,7 +8,9 @@ vddd vddd 0 dc {vddd}
 * CONTROL PINS
 vrun run_src 0 pwl(0 0 60u 0 60.005u {vddd})
 rrun run_src run 1k
-vmode mode_src 0 dc 0
+* humidity selects the mode for the second run
+.param humidity=0
+vmode mode_src 0 dc {vddd * humidity}
 rmode mode_src mode 1k
 
 * SENSOR AT 50 %RH
@@ -20,12 +22,14 @@ xdut vdda vddd 0 crh run mode osc_a osc_b trevik
 cla osc_a 0 5f
 clb osc_b 0 5f
 
+
 .control
 set num_threads=1
 save v(osc_a) i(vdda)
 tran 200n 500u
 wrdata idd_temp.dat v(osc_a) i(vdda)
-alter vmode dc={vddd}
+alterparam humidity=1
+reset
 tran 200n 500u
 wrdata idd_hum.dat v(osc_a) i(vdda)
 .endc

@@ -1,6 +1,5 @@
 pulling: humidity-mode ratio of the core with C_RH 0.1 % above C_REF, coupled against single-oscillator runs
 .include $ROOT/spice/trevik_core.spice
-.include $ROOT/spice/relax_osc.spice
 
 * SUPPLY AND GROUND IMPEDANCE
 * Both oscillators return through 10 ohm in VDDA and in VSS, the estimate for the shared rails and the package
@@ -35,6 +34,7 @@ xdut vdda vddd vss it iref_a iref_b pbias vh vl run_a run_b mode crh osc_a osc_b
 cla osc_a vss 5f
 clb osc_b vss 5f
 
+
 .control
 set num_threads=1
 save v(osc_a) v(osc_b)
@@ -42,7 +42,7 @@ save v(osc_a) v(osc_b)
 * A ALONE
 alterparam enable_b=0
 reset
-tran 100n 3.5m
+tran 200n 3.5m
 wrdata pulling_a.dat v(osc_a)
 meas tran period_a trig v(osc_a) val=0.5 rise=2 targ v(osc_a) val=0.5 rise=18
 
@@ -57,7 +57,7 @@ alterparam enable_b=1
 repeat 4
   alterparam crh_start=$crh
   reset
-  tran 100n 0.95m
+  tran 200n 0.95m
   meas tran period_b trig v(osc_b) val=0.5 rise=2 targ v(osc_b) val=0.5 rise=18
   let miss = period_b / $period_a / 1.001 - 1
   if abs(miss) < 5e-5
@@ -72,13 +72,13 @@ let crh_pf = $crh * 1e12
 print crh_pf
 
 * B ALONE
-tran 100n 3.5m
+tran 200n 3.5m
 wrdata pulling_b.dat v(osc_b)
 
 * COUPLED
 alterparam enable_a=1
 reset
-tran 100n 3.5m
+tran 200n 3.5m
 wrdata pulling_ab.dat v(osc_a) v(osc_b)
 .endc
 .end

@@ -21,6 +21,7 @@ xdut vdda vddd 0 crh run mode osc_a osc_b trevik
 cla osc_a 0 5f
 clb osc_b 0 5f
 
+
 .control
 set num_threads=1
 save v(osc_a) v(osc_b)

@@ -1,5 +1,4 @@
 .include trevik_core.spice
-.include relax_osc.spice
 
 .subckt trevik vdda vddd vss crh run mode osc_a osc_b
 

@@ -1,3 +1,5 @@
+.include relax_osc.spice
+
 .subckt trevik_core vdda vddd vss it iref_a iref_b pbias vh vl run_a run_b mode crh osc_a osc_b
 
 * THRESHOLD BUFFERS
