@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells rtl test conversion clean
+.PHONY: all cells rtl test conversion pulling clean
 .DELETE_ON_ERROR:
 
 all: cells rtl
@@ -32,8 +32,12 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/trevik.toml
 
+# Whole-circuit runs at typical with time to finish; CI stops them at its budget
 conversion: all
-	signoff sim signoff/trevik.toml conv_temp --corner typ
+	signoff sim benches/full/trevik.toml conv_temp --corner typ --out build/signoff/full_conv_temp
+
+pulling: all
+	signoff sim benches/full/trevik.toml pulling --corner typ --out build/signoff/full_pulling
 
 clean:
 	rm -rf build

@@ -55,6 +55,7 @@ if ugf_high < ugf_low
   let ugf_khz = ugf_high/1e3
 end
 print pm_vl_deg pm_vh_deg phase_margin_deg ugf_khz
+rusage totalcputime
 .endc
 
 .end

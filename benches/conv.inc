@@ -39,4 +39,5 @@ save v(osc_a) v(osc_b) v(sclk) v(sdo) v(dtr) v(xdut.run_hv) v(xdut.xcore.cref) v
 tran 200n 14.1m
 wrdata conv.dat v(osc_a) v(osc_b) v(sclk) v(sdo) v(dtr) v(xdut.run_hv) v(xdut.xcore.cref) v(xdut.xcore.ct) v(crh)
 + v(xdut.xcore.vl_a) v(xdut.xcore.vl_b)
+rusage totalcputime
 .endc

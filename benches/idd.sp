@@ -32,5 +32,6 @@ alterparam humidity=1
 reset
 tran 200n 500u
 wrdata idd_hum.dat v(osc_a) i(vdda)
+rusage totalcputime
 .endc
 .end

@@ -80,5 +80,6 @@ alterparam enable_a=1
 reset
 tran 200n 3.5m
 wrdata pulling_ab.dat v(osc_a) v(osc_b)
+rusage totalcputime
 .endc
 .end

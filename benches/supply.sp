@@ -30,5 +30,6 @@ wrdata supply_30.dat v(osc_a) v(osc_b)
 alter vdda dc=3.6
 tran 200n 1.1m
 wrdata supply_36.dat v(osc_a) v(osc_b)
+rusage totalcputime
 .endc
 .end

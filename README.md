@@ -1,0 +1,85 @@
+# Trevik
+
+Trevik is the temperature and humidity monitor of an implantable neural stimulator on IHP SG13G2. Two relaxation
+oscillators run side by side, and their frequency ratio is counted into one code. In temperature mode oscillator B
+runs on a PTAT current into C_T and oscillator A on a mostly CTAT reference current into C_REF, so the ratio rises by
+about 0.58 %/C. In humidity mode both run on the reference current, A into C_REF and B into the humidity sensor at
+the CRH pin, so the code follows the capacitance ratio. Each oscillator has its own pair of threshold buffers, its own
+comparators and its own current mirror, so the two do not pull each other when their frequencies are close.
+
+```
+          +----------+ it                     +------------------ trevik_core --------------------+
+ VDDA --->| ptat_gen |------------------------>| mode_sw --> osc B: osc_drive, 2 x cmp, sr_latch,  |--> osc_b
+          +----------+ ip, pbias              |             ls_down; C_T or the CRH pin           |
+               |                              |   thr_buf x 2 (B high, B low)                     |
+               v                              |                                                   |
+          +----------+ iref_a, iref_b         | dummy mode_sw --> osc A: osc_drive, 2 x cmp,      |--> osc_a
+          | ref_gen  |------------------------>|             sr_latch, ls_down; C_REF              |
+          | + ladder |--- vh, vl (decoupled) ->|   thr_buf x 2 (A high, A low)                     |
+          +----------+                        +---------------------------------------------------+
+     run, mode (1.2 V) --> ls_up x 2 --> core      trevik_ctrl (SystemVerilog): START MODE LONG SCLK RST_N -> SDO DTR
+```
+
+The analog part runs from VDDA (3.0 to 3.6 V) and the control logic from VDDD (1.2 V). START high idles both
+oscillators with their capacitors held at V_L, and its falling edge releases both at once. The reference counter
+counts 2^8 or 2^16 cycles (LONG), and the measuring counter, one bit wider, gives the code N = 2^n f_meas / f_ref,
+which is shifted out on SDO after DTR rises.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+The project needs `signoff`, the sign-off command installed on this machine, beside ngspice 45 with d_cosim, xschem,
+Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
+While rows stand in `signoff/pending`, `signoff run` ends with SIGNOFF OPEN.
+
+One conversion at typical, which prints the code read on SDO beside the run's own edge count:
+
+    make conversion
+
+The tests (pytest on the measurement package, then `signoff run signoff/trevik.toml`), as CI runs them:
+
+    make test
+
+`.ci/run` installs the Python packages, checks that the tools are there, builds the netlists and the logic from
+source, runs `make test` and prints `signoff/pending`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | xschem leaf cells: ptat_gen, ref_gen, thr_buf, cmp, sr_latch, osc_drive, ls_down, ls_up, mode_sw |
+| `spice/` | hand-written levels above them: relax_osc, trevik_core, trevik |
+| `rtl/` | trevik_ctrl, the conversion control |
+| `benches/` | ngspice decks, their Python post scripts, and the d_cosim wrapper of the logic |
+| `measure/` | the measurement package used by the post scripts |
+| `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here) |
+| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `doc/` | design review and design failures |
+
+## Ports
+
+| Port | Direction | Domain | Function |
+|---|---|---|---|
+| VDDA | supply | | 3.0 to 3.6 V |
+| VDDD | supply | | 1.2 V, 1.08 to 1.32 V |
+| VSS | ground | | one ground for both supplies and the substrate |
+| CRH | analog | VDDA | humidity sensor to VSS |
+| RST_N | in | VDDD | asynchronous reset, active low |
+| START | in | VDDD | high clears the result and precharges both capacitors; the falling edge releases both oscillators |
+| MODE | in | VDDD | 0 temperature, 1 humidity, captured when START falls |
+| LONG | in | VDDD | 0 for 2^8 reference cycles, 1 for 2^16, captured when START falls |
+| SCLK | in | VDDD | serial clock from the host; the first rising edge after DTR loads the result |
+| SDO | out | VDDD | result, MSB first, 9 or 17 bits, valid after each rising SCLK edge |
+| DTR | out | VDDD | high when the result is ready, low after the last bit |
+
+## Notes
+
+- Every figure above comes from the schematics with estimated wire loads; nothing is drawn or extracted yet.
+- All transients use first-order integration (see the design failures), which costs about three times the timepoints
+  of Gear-2.
+- The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
+  the cell.
+- What is not built yet, and every figure still missed, is listed in `signoff/pending`.
