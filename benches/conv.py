@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.data import figure, read_columns
+from measure.data import figure, largest, read_columns
 from measure.edges import count_between, crossings
 from measure.serial import read_word
 
@@ -65,11 +65,11 @@ def main(mode):
         distance = 1e3 * abs(np.interp(release, time, run[capacitor]) - np.interp(release, time, run[low]))
         distances[side] = distance
         print(figure(f"precharge_{side}_mv", distance))
-    print(figure("precharge_mv", max(distances.values())))
+    print(figure("precharge_mv", largest(distances)))
     halves = {side: first_half_error(run, f"osc_{side}", release, level) for side in "ab"}
     for side, error in halves.items():
         print(figure(f"first_half_{side}_pct", error))
-    print(figure("first_half_pct", max(map(abs, halves.values()))))
+    print(figure("first_half_pct", abs(largest(halves, magnitude=True))))
 
 
 if __name__ == "__main__":

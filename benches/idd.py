@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure.data import figure, read_columns
+from measure.data import figure, largest, read_columns
 from measure.edges import crossings, mean_over
 
 RELEASE = 60e-6
@@ -26,7 +26,7 @@ def main():
     modes = {mode: 1e6 * supply_current(folder / f"idd_{mode}.dat", vddd) for mode in ("temp", "hum")}
     for mode, current in modes.items():
         print(figure(f"idda_{mode}_ua", current))
-    print(figure("idda_ua", max(modes.values())))
+    print(figure("idda_ua", largest(modes)))
 
 
 if __name__ == "__main__":

@@ -24,7 +24,7 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
        mode follows MODE while START is high.
      - conv_temp and conv_hum start after a START that changes the mode and print each capacitor's distance from
        V_L at release and the first half period against the steady one (own rows ``release_*``).
-     - typ
+     - Started at typ; no full run has finished. A hand run of one oscillator gave 0.16 mV and -0.54 %.
    * - R2
      - A code offset cannot remove gain errors, and rhigh for I_T against rppd for I_REF is a gain error of up to
        1 C at the ends of 30 to 45 C.
@@ -47,7 +47,7 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - medium
      - C_RH starts at 1.001 times C_REF at the corner's cap factor; run_a and run_b let each oscillator run alone.
      - pulling prints the single-oscillator ratio beside the pulling figure.
-     - typ
+     - Started at typ; the operating point failed after the first reset
    * - R5
      - At codes near 400 the 0.3 % model row allows two counts of disagreement.
      - medium
@@ -58,8 +58,9 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - The CI time was miscounted by more than a factor of two.
      - high
      - One bench for each job, explicit ``minutes`` on every bench, and a table of measured CPU times.
-     - The README's table of measured CPU times.
-     - typ, see README
+     - The README's table of measured CPU times. The whole-circuit benches need far more than the plan's estimate
+       and run in full only outside CI.
+     - all benches but conv and pulling
    * - R7
      - The kit draws one area mismatch for each npn13G2 instance whatever its Nx, so a 1:8 pair of two instances
        has a 14 % ratio sigma.
@@ -87,7 +88,7 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - The bench trims C_RH on runs of B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless the final
        single-oscillator ratio is within 0.02 % of 1.001.
      - pulling, every corner.
-     - typ
+     - Started at typ; the operating point failed after the first reset
    * - R11
      - Both oscillators share VDDA and VSS, and a comparator and latch pulse of about 100 uA in 10 ohm moves the
        other oscillator's threshold by more than the 200 ppm row allows, yet the bench had ideal rails.
@@ -95,4 +96,4 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - The pulling bench feeds VDDA and VSS through 10 ohm each, the same in the coupled and single runs. The value is
        an estimate until the core is drawn and its rail resistance is calculated.
      - pulling, every corner.
-     - typ
+     - Started at typ; the operating point failed after the first reset

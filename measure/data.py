@@ -43,3 +43,13 @@ def figure(name, value, digits=6):
     if value is None or not math.isfinite(value):
         raise MeasureError(f"{name}: no finite value")
     return f"{name} = {value:.{digits}g}"
+
+
+def largest(values, magnitude=False):
+    """The worst of named figures: the largest value, or the largest magnitude."""
+    if not values:
+        raise MeasureError("no figures to pick the worst from")
+    key = abs if magnitude else (lambda value: value)
+    if not all(map(math.isfinite, values.values())):
+        raise MeasureError("a figure is not finite")
+    return max(values.values(), key=key)

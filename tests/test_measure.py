@@ -1,14 +1,17 @@
+from pathlib import Path
+
 import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.data import figure, read_columns
-from measure.edges import count_between, crossings, edge_ratio
+from measure.data import figure, largest, read_columns
+from measure.edges import count_between, crossings, edge_ratio, mean_over
 from measure.linearity import endpoint_nonlinearity, sensitivity_pct
 from measure.pulling import pulling_ppm
+from measure.serial import read_word
 from measure.settling import settling_time
 
-CASES = __import__("pathlib").Path(__file__).parent / "cases"
+CASES = Path(__file__).parent / "cases"
 
 
 # EDGES
@@ -183,12 +186,10 @@ def test_figure_refuses_nan():
 def test_mean_over_whole_cycles_of_a_pulse_train():
     time = np.linspace(0, 100e-6, 100001)
     current = np.where((time % 10e-6) < 2.5e-6, 40e-6, 0.0)
-    from measure.edges import mean_over
     assert mean_over(time, current, 10e-6, 50e-6) == pytest.approx(10e-6, rel=1e-3)
 
 
 def test_mean_over_fails_outside_the_record():
-    from measure.edges import mean_over
     with pytest.raises(MeasureError):
         mean_over([0.0, 1.0], [1.0, 1.0], 0.5, 2.0)
 
@@ -202,20 +203,37 @@ def serial_wave(bits, period=10e-6, high=1.2):
 
 
 def test_read_word_is_msb_first():
-    from measure.serial import read_word
     time, clock, data = serial_wave([1, 0, 0, 0, 0, 0, 0, 1, 1])
     assert read_word(time, clock, data, 0.6, 9) == 0b100000011
 
 
 def test_read_word_fails_without_enough_clock_edges():
-    from measure.serial import read_word
     time, clock, data = serial_wave([1, 0, 1])
     with pytest.raises(MeasureError):
         read_word(time, clock, data, 0.6, 9)
 
 
 def test_read_word_fails_on_an_undecided_bit():
-    from measure.serial import read_word
     time, clock, data = serial_wave([1, 0, 1])
     with pytest.raises(MeasureError):
         read_word(time, clock, np.full_like(data, 0.6), 0.6, 3)
+
+
+# WORST OF SEVERAL
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_picks_the_worst_in_either_order(order):
+    pairs = [("temp", 20.1), ("hum", 23.4)][::order]
+    assert largest(dict(pairs)) == 23.4
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_largest_magnitude_keeps_a_negative_worst(order):
+    pairs = [("a", 0.4), ("b", -0.9)][::order]
+    assert largest(dict(pairs), magnitude=True) == -0.9
+
+
+def test_largest_fails_on_nothing_or_nan():
+    with pytest.raises(MeasureError):
+        largest({})
+    with pytest.raises(MeasureError):
+        largest({"a": float("nan")})

@@ -27,7 +27,47 @@ which is shifted out on SDO after DTR rises.
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematics, with estimated wire loads, in ngspice 45 through `signoff sim` at
+the three corners of the locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and
+fast_hot (ff, 3.6 V, 85 C, bcs passives). Nothing is drawn or extracted yet. The range gives the three corners.
+
+| Row | Limit | Result | Bench | Status |
+|---|---|---|---|---|
+| temp_sensitivity | at least 0.45 %/C | 0.571 to 0.580 %/C | gen_temp, transistors | met |
+| temp_nonlinearity | at most 0.4 C (stretch 0.2 C) | 0.157 to 0.162 C | gen_temp, transistors | met, stretch met |
+| startup_ptat | at most 200 us | 14.3 to 17.3 us | startup, transistors | met |
+| startup_ref | at most 200 us | 12.8 to 13.2 us | startup, transistors | met |
+| buffer_phase_margin | at least 60 deg | 87.5 to 87.6 deg | buf_stb, transistors | met |
+| supply_sensitivity | at most 0.1 % | 0.0006 to 0.0017 % | supply, whole analog circuit at 37 C | met |
+| supply_current | at most 40 uA | 20.72 uA (typ) | idd, whole analog circuit | met |
+| conversion_temp_typ, conversion_hum_typ | within 1 count | no full run has finished yet | conv_temp, conv_hum, transistors and RTL | open |
+| conversion_temp, conversion_hum | within 1 count, every corner | not run in full | conv_temp, conv_hum | open |
+| pulling | at most 200 ppm, extracted core | no figure yet | pulling, schematic core | open |
+| model, trim, logic and flow rows | | not built | | open |
+
+At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA with 90.8 % CTAT share, and the ladder
+gives V_H = 1.300 V and V_L = 0.500 V (gen_temp). The temperature-mode ratio at 37 C is 1.0004 at typ, 0.9891 at
+slow_cold and 1.0076 at fast_hot (supply, at 3.0 V).
+
+### CPU time
+
+Measured from single-thread ngspice runs on this machine with eight runs at once.
+
+| Bench | Runs in CI | CPU time of one run | CI budget (`minutes`) |
+|---|---|---|---|
+| gen_temp | 3 | 3 s | 5 |
+| startup | 3 | 6 s | 10 |
+| buf_stb | 3 | under 2 s | 5 |
+| idd | 1 | 7 min | 25 |
+| supply | 3 | 21 min | 40 |
+| conv_temp, conv_hum | 6 | about 100 min, estimated from supply | 8, so the run stops early |
+| pulling | 3 | not finished yet | 8, so the run stops early |
+
+The whole-circuit transients are slow because every comparator decision needs first-order steps of a few
+picoseconds (see the design failures), about 450 timepoints an edge. An 8-bit conversion holds about a thousand
+such edges, so conv_temp, conv_hum and pulling do not fit in CI's half hour. CI gives them a budget of 8 minutes
+each, which stops them, and their rows stay in `signoff/pending`. `make conversion` and `make pulling` run them in
+full at typical.
 
 ## Commands
 
