@@ -47,7 +47,7 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - medium
      - C_RH starts at 1.001 times C_REF at the corner's cap factor; run_a and run_b let each oscillator run alone.
      - pulling prints the single-oscillator ratio beside the pulling figure.
-     - Started at typ; the operating point failed after the first reset
+     - Run in CI at every corner; the operating point fails after the first reset
    * - R5
      - At codes near 400 the 0.3 % model row allows two counts of disagreement.
      - medium
@@ -88,7 +88,7 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - The bench trims C_RH on runs of B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless the final
        single-oscillator ratio is within 0.02 % of 1.001.
      - pulling, every corner.
-     - Started at typ; the operating point failed after the first reset
+     - Run in CI at every corner; the operating point fails after the first reset
    * - R11
      - Both oscillators share VDDA and VSS, and a comparator and latch pulse of about 100 uA in 10 ohm moves the
        other oscillator's threshold by more than the 200 ppm row allows, yet the bench had ideal rails.
@@ -96,4 +96,4 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - The pulling bench feeds VDDA and VSS through 10 ohm each, the same in the coupled and single runs. The value is
        an estimate until the core is drawn and its rail resistance is calculated.
      - pulling, every corner.
-     - Started at typ; the operating point failed after the first reset
+     - Run in CI at every corner; the operating point fails after the first reset

@@ -69,6 +69,9 @@ such edges, so conv_temp, conv_hum and pulling do not fit in CI's half hour. CI 
 each, which stops them, and their rows stay in `signoff/pending`. `make conversion` and `make pulling` run them in
 full at typical.
 
+A whole `.ci/run` on a clean clone took about 28 minutes on 8 cores, 22 of them in `signoff run`, while two other
+ngspice runs shared the machine. It ended with SIGNOFF OPEN, every failing row being one of `signoff/pending`.
+
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine, beside ngspice 45 with d_cosim, xschem,
@@ -122,4 +125,9 @@ source, runs `make test` and prints `signoff/pending`.
   of Gear-2.
 - The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
   the cell.
+- The idd bench reached its operating point only through ngspice's transient fallback, so its first microseconds
+  may start from an unsettled node; the current is averaged over whole cycles well after release.
+- The pulling bench trims C_RH on runs of oscillator B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless
+  the 64-cycle single-oscillator ratio is within 0.02 % of 1.001. Its operating point fails after the first reset,
+  so it has given no figure yet.
 - What is not built yet, and every figure still missed, is listed in `signoff/pending`.
