@@ -68,3 +68,8 @@ Registers driven from two clock domains
 No reset edge at time zero
    With RST_N low from the first timestep, every output stayed unknown under Icarus in d_cosim, because Icarus sees
    no edge on an input that starts low. The benches start RST_N high and pulse it low after the first timestep.
+
+Operating point of the pulling bench
+   The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first
+   reset (alterparam and reset before the run of oscillator A alone) at every corner, in gmin and source stepping
+   alike. The cause was not found in this round, and the bench has given no figure yet.
