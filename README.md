@@ -60,7 +60,7 @@ Measured from single-thread ngspice runs on this machine with eight runs at once
 | buf_stb | 3 | under 2 s | 5 |
 | idd | 1 | 7 min | 25 |
 | supply | 3 | 21 min | 40 |
-| conv_temp, conv_hum | 6 | about 100 min, estimated from supply | 8, so the run stops early |
+| conv_temp, conv_hum | 6 | more than 95 min (a run at typ had not finished) | 8, so the run stops early |
 | pulling | 3 | not finished yet | 8, so the run stops early |
 
 The whole-circuit transients are slow because every comparator decision needs first-order steps of a few
