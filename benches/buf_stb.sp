@@ -4,9 +4,9 @@
 
 * SUPPLY AND BIAS
 Vdd vdda 0 {vdd}
-* A fixed 0.25 uA into one pbias unit stands in for ptat_gen.
-Ibias pbias 0 0.25u
-Xbias pbias pbias vdda vdda sg13_hv_pmos w=1u l=2u ng=1 m=1 as=0.3p ad=0.3p ps=2.6u pd=2.6u
+Xptat vdda 0 it ip pbias ptat_gen
+Xload_t it it 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
+Xload_p ip ip 0 0 sg13_hv_nmos w=2u l=4u ng=1 m=1 as=0.6p ad=0.6p ps=4.6u pd=4.6u
 
 * LOW THRESHOLD, LOADED BY THE LOW COMPARATOR
 Vtap_low ref_low 0 0.5 ac 1

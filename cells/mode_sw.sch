@@ -93,7 +93,7 @@ C {lab_pin.sym} 1020 -430 0 1 {name=lMN5_0 lab=dump}
 C {lab_pin.sym} 980 -400 0 0 {name=lMN5_1 lab=dump}
 C {lab_pin.sym} 1020 -370 0 1 {name=lMN5_2 lab=vss}
 C {lab_pin.sym} 1020 -400 0 1 {name=lMN5_3 lab=vss}
-T {dump diode as osc_drive input w=2u l=4u, so the unused current keeps its voltage} 940 -480 0 0 0.2 0.2 {}
+T {dump diode w=2u l=4u, half the length of the osc_drive input diode (2/8 um), so the unused current sits up to 0.1 V below its input voltage} 940 -480 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 0 0 0 {name=MN6 l=0.5u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
