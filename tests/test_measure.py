@@ -137,6 +137,22 @@ def test_settling_fails_when_it_never_settles():
         settling_time(np.arange(20.0), np.arange(20.0) + 1, 0.01)
 
 
+def test_settling_returns_the_bound_when_asked():
+    moving = np.arange(20.0) + 1
+    assert settling_time(np.arange(20.0), moving, 0.01, unsettled=19.0) == 19.0
+    assert settling_time([0, 1, 2], [0, 0, 0], 0.01, unsettled=2.0) == 2.0
+    time = np.linspace(0, 300e-6, 30001)
+    value = 1e-6 * (1 - np.exp(-time / 20e-6))
+    assert settling_time(time, value, 0.01, unsettled=300e-6) == pytest.approx(20e-6 * np.log(100), rel=2e-3)
+
+
+def test_settling_bound_does_not_hide_a_garbled_input():
+    with pytest.raises(MeasureError):
+        settling_time([0, 1, 2], [0, 1], 0.01, unsettled=2.0)
+    with pytest.raises(MeasureError):
+        settling_time([0, 1, 2], [0, 1, 1], 0.0, unsettled=2.0)
+
+
 # PULLING
 def test_pulling_known_answer_and_sign():
     assert pulling_ppm(1.0012, 1.001) == pytest.approx(199.8, rel=1e-3)
