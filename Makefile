@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells rtl test conversion pulling clean
+.PHONY: all cells rtl test conversion pulling crossings clean
 .DELETE_ON_ERROR:
 
 all: cells rtl
@@ -32,12 +32,19 @@ test: all
 	$(PYTHON) -m pytest -q tests
 	signoff run signoff/trevik.toml
 
-# Whole-circuit runs at typical with time to finish; CI stops them at its budget
+# Whole-circuit runs at typical, printing the code and the release figures
 conversion: all
-	signoff sim benches/full/trevik.toml conv_temp --corner typ --out build/signoff/full_conv_temp
+	signoff sim signoff/trevik.toml conv_temp conv_hum --corner typ --out build/signoff/conversion
 
 pulling: all
-	signoff sim benches/full/trevik.toml pulling --corner typ --out build/signoff/full_pulling
+	signoff sim signoff/trevik.toml pulling --corner typ --out build/signoff/pulling
+
+# Each block's short bench at the crossings of process, supply and temperature, outside CI
+CROSSINGS := ss_cold ss_cold_wcs ff_hot_low sf_cold sf_hot fs_cold fs_hot rc_bcs rc_wcs
+crossings: all
+	for corner in $(CROSSINGS); do for bench in gen_temp startup buf_stb levels; do \
+	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner || exit 1; \
+	done; done
 
 clean:
 	rm -rf build
