@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before any design work, by reading and hand calculation against the kit's model cards. A second
-reading of the plan added R10 and R11. The table keeps each failing case with its fix and the bench that covers it.
+reading of the plan added R10 and R11, and a review of the first landing, with short runs on a copy, added R12 to
+R24. The table keeps each failing case with its fix and the bench that covers it.
 "Run" says whether that bench has been run on the present design, and where.
 
 .. list-table::
@@ -66,8 +67,10 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
        has a 14 % ratio sigma.
      - high
      - Every bipolar is a unit instance (8 and 64 in ptat_gen, 8 in ref_gen), common centroid, no Nx or m.
-     - A 20-sample ptat_gen run and the trim bench, neither built yet.
-     - no
+     - gen_mismatch, 20 fixed-seed samples of both generators at typ (rows ``gen_mismatch_ratio37`` and
+       ``gen_mismatch_ptat_gain``); the trim bench is not built yet.
+     - gen_mismatch in CI: the gain sigma of I_T is 5.5 % against its 2 % target, set by the ptat_gen mirror pair,
+       so the row is open
    * - R8
      - With self-heating on, the HBT model stalls at zero current and in the cold, where the start-up bench runs.
      - high
@@ -78,8 +81,9 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
      - ls_up sized at slow_cold may never flip at sf, -20 C, VDDA 3.6 V and VDDD 1.08 V.
      - medium
      - ls_up has 8 um pull-downs against 0.5 um by 3 um loads.
-     - A hand run of ls_up at that crossing switched in 2.2 ns and 3.6 ns; no row of its own yet.
-     - hand run
+     - levels at the sf and fs crossings with VDDA 3.6 V and VDDD 1.08 V, outside CI (Crossings), and at the three
+       corners in CI (row ``level_shift_delay``).
+     - sf_cold 2.07 and 3.35 ns, every crossing under 5 ns
    * - R10
      - The pulling bench set C_RH from the nominal C_REF, but the drawn and extracted C_REF differs by tens of fF
        from the external sensor, so the single oscillators may sit 0.5 % apart and the row would pass without the
@@ -97,3 +101,85 @@ reading of the plan added R10 and R11. The table keeps each failing case with it
        an estimate until the core is drawn and its rail resistance is calculated.
      - pulling, every corner.
      - Run in CI at every corner; the operating point fails after the first reset
+   * - R12
+     - Whole-circuit transients ran first-order steps, 5.6 times the timepoints of Gear-2 on the same slice, and no
+       conversion finished.
+     - high
+     - Gear-2 for every transient, once the stalls are mended.
+     - conv_temp and conv_hum at every corner, with their CPU times in the README.
+     - Not mended. The stalls come from the kit's sg13_hv card (R13), so the options are unchanged
+   * - R13
+     - Under Gear-2 every stop was inside a generator, and pbias moved 1.5 to 3 mV at each decision.
+     - high
+     - Keep the generators out of the core's switching, then find the loosest robust tolerances.
+     - conv_temp and conv_hum at every corner; each solver trial in Design failures.
+     - The stop is not caused by the generators. One oscillator on ideal bias and thresholds stops too, because
+       the non-RF sg13_hv card keeps its substrate network on (Design failures, whole circuit). The local bias is
+       not built
+   * - R14
+     - The whole circuit has no DC operating point in its idle state, and pulling fails its operating point after
+       the first reset.
+     - high
+     - An idle state that converges at DC at every corner.
+     - pulling, supply and idd at every corner.
+     - Not mended
+   * - R15
+     - Six conversions at the Gear-2 pace do not fit CI.
+     - high
+     - Cheaper whole-circuit runs, and a pulling bench that sets C_RH from short single-oscillator runs.
+     - README CPU table.
+     - Open, with R13
+   * - R16
+     - The period overhead differs between the oscillators by up to 2731 ppm of the ratio.
+     - medium
+     - The model takes each oscillator's overhead at its own input current.
+     - The model bench, not built yet.
+     - no
+   * - R17
+     - While run is low the low comparators idle at their trip point and draw 3.1 to 5.0 uA.
+     - medium
+     - Gate the output stage or the tail with run.
+     - idd, idle beside running current.
+     - Not mended
+   * - R18
+     - buf_stb biased its cells from an ideal current.
+     - medium
+     - Bias from ptat_gen.
+     - buf_stb at every corner.
+     - buf_stb now takes pbias from ptat_gen, 87.56 deg at typ (signoff sim)
+   * - R19
+     - mode_sw's dump-diode note disagreed with its size.
+     - low
+     - Size or note.
+     - Reading.
+     - The note now gives 2/4 um and the lower dump voltage
+   * - R20
+     - The CI budget rested on a speed-up that no run showed.
+     - high
+     - Budget each run at its measured cost.
+     - README CPU table.
+     - Open, with R13
+   * - R21
+     - The CPU table undercounted faults, model block runs and trim corners.
+     - medium
+     - Count each fault as row times corners times samples.
+     - README CPU table.
+     - The one fault built (startup_kick_source) reruns startup at three corners
+   * - R22
+     - Decks without an XSPICE device run at trtol 7 and those with one at trtol 1.
+     - high
+     - An explicit trtol in the ``[spice]`` options.
+     - pulling, supply, idd and model at every corner.
+     - Not mended. Changing the options of the met whole-circuit rows waits for R13
+   * - R23
+     - 50 us of START high is too short after an abort near V_H at slow_cold.
+     - medium
+     - At least 70 us of START high.
+     - An abort-and-release run at slow_cold, as a row of the project's own.
+     - The conversion benches hold START high for 88 us; the abort run is not built
+   * - R24
+     - The unselected capacitor has no DC path, which failed the operating point without the logic.
+     - high
+     - Hold the unselected capacitor at V_L through a switch.
+     - The R14 runs and the conversions after a mode change.
+     - Not mended

@@ -23,6 +23,13 @@ PTAT share moved with VDDA
    The ip sink on the PMOS diode node of ref_gen changed I_REF by 430 ppm from 3.0 to 3.6 V through channel-length
    modulation. Both sinks now sit below the NMOS cascodes, and I_T/I_REF moves by less than 60 ppm.
 
+PTAT gain spread above its target
+   Twenty fixed-seed mismatch samples at typ give a sigma over mean of 5.5 % for the PTAT gain of I_T, against the
+   2 % that the trimmed error needs (gen_mismatch, schematic). Runs with mismatch left on only in parts of the
+   circuit put 5.6 % on the ptat_gen mirror pair MP1 and MP2 (4/2 um), 1.3 % on the output copy MP3 and MPC3, 0.9 %
+   on MN1 and MN2, and nothing on the bipolars and resistors, whose mismatch only moves the current. Not mended
+   yet. A larger mirror area is the first thing to try.
+
 Loose tolerances zig-zagged the temperature sweep
    At reltol 1e-3 the DC sweeps of gen_temp zig-zagged by up to 4 % at slow_cold. The bench sets reltol 1e-6,
    abstol 1e-15 and vntol 1e-9.
@@ -42,11 +49,86 @@ Whole circuit
 -------------
 
 Solver stalled at comparator decisions
-   Every transient of the whole circuit stopped with 'timestep too small' at a comparator decision, after some
-   tens to hundreds of microseconds, at any step cap from 200 ns down to 50 ns, with Gear-2 and with the
-   trapezoidal rule. After the stop the device currents read NaN, so a PSP evaluation across a large step is the
-   likely cause. First-order steps (maxord=1) came through every run, at about three times the number of timepoints.
-   The cause inside the model was not found.
+   Every whole-circuit transient stopped with 'timestep too small' some tens of microseconds to a few
+   milliseconds after release, at any step cap and under every integration method. The cause is the kit's model
+   card for the sg13_hv devices together with the way ngspice runs compiled (OSDI) models.
+
+   - The non-RF sg13_hv cards keep PSP's gate resistance and its substrate network (RBULKO, RWELLO, RJUNSO,
+     RJUNDO) switched on, where the RF cards scale them by rfmode. Every sg13_hv transistor therefore has five
+     internal nodes, with its junctions behind kiloohm resistors.
+   - PSP 103.6 has no Newton limiting. At a latch or steering edge a Newton step can throw a small logic node to
+     tens of volts, and the substrate network then drives its internal nodes to 1e8 V, where the model returns NaN.
+   - After a failed step ngspice retries from the last iterate, which the OSDI models read as their terminal
+     voltages, so every smaller retry starts from the NaN and the step collapses.
+
+   We showed this on the single-oscillator stall deck (one relax_osc with its two thr_buf followers, ideal current
+   and bias, 5 ms, about 230 decisions). A wrapper around the model's evaluation, loaded into ngspice for the
+   diagnosis only, reported the first non-finite output with its terminal voltages. At each of the eight stops
+   examined, the device that returned NaN saw terminal or internal voltages above 1e4 V. With a diagnostic copy of the kit's sg13_hv parameter file in which the four substrate
+   resistances are zero, the same decks ran their whole 5 ms at ngspice's defaults, with the deck's 200 ns
+   step cap. Zeroing the gate resistance alone did not help. The copy served the diagnosis only and is not used by
+   any bench.
+
+   Not mended. Options only move the stop (table below), and none ran a whole 8-bit conversion. The fix must keep
+   rail-to-rail switching out of sg13_hv devices, for example the latch and steering logic on sg13_lv devices at
+   VDDD, whose cards have no substrate network, or wait for a kit whose sg13_hv card scales the network by rfmode.
+
+   Solver trials on the single-oscillator deck at typ, 5 ms unless stated (stop time or 'ran'):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Options (besides ``method=gear``), step cap
+        - Result
+        - Timepoints
+      * - defaults, 200 ns
+        - stopped at 210 us
+        - 1,259
+      * - ``itl4=100``, ``bypass=0``, ``xmu=0.4``, ``method=trap``
+        - stopped at 210 us
+        - 1,259
+      * - ``itl4=500``
+        - stopped at 252 us
+        - 1,448
+      * - ``reltol=1e-4``
+        - stopped at 466 us
+        - 6,033
+      * - ``reltol=1e-4 trtol=1``
+        - ran, 122 s of CPU; the deck with an ideal bias stopped at 4.997 ms
+        - 118,982
+      * - ``reltol=1e-5``, 2 ms
+        - ran, 54 s of CPU
+        - 50,764
+      * - ``maxord=1``
+        - stopped at 2.29 ms
+        - 35,272
+      * - ``rshunt`` from 1e8 to 1e12 ohm
+        - stopped between 62 us and 2.96 ms
+        - up to 17,700
+      * - ``cshunt=1e-15`` or ``1e-14``
+        - stopped at 442 us and at 63 us
+        - 2,672 and 444
+      * - ``gmin`` from 1e-15 to 1e-9
+        - stopped between 83 us and 4.1 ms
+        - up to 24,028
+      * - ``vntol=1e-5``, ``abstol=1e-11``, ``klu``, ``pivrel=0.1``
+        - stopped between 126 us and 1.01 ms
+        - up to 6,130
+      * - defaults, 100 ns, 50 ns, 20 ns and 5 ns caps
+        - stopped at every cap, the 5 ns run at 340 us
+        - up to 68,427
+      * - defaults, 200 ns, substrate network zeroed (diagnostic copy)
+        - ran, every deck
+        - 27,842 to 29,923
+
+   On the whole circuit, conv_temp at typ under Gear-2 with ``reltol=1e-4`` (trtol 1, set by the logic's XSPICE
+   devices) stopped at 2.163 ms, at ptat_gen's npn13G2 unit xq0, as it did on the first landing.
+
+Start-up bench could not fail a generator that never starts
+   A ptat_gen whose start-up device cannot pull the cascode bias low only starts from leakage, late in the run, and
+   the start-up post script then stopped with 'not settled' and printed no figure, so the row had no value
+   instead of a miss. A generator that is off or still moving at the end of the 300 us record is now given the
+   record length as its start-up time, which fails the 200 us row, and the bench prints whether it settled.
 
 Conversion control
 ------------------
