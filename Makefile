@@ -7,7 +7,7 @@ CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
 PYTHON ?= python3
 
-.PHONY: all cells rtl test conversion pulling crossings clean
+.PHONY: all cells rtl test conversion pulling crossings layout clean
 .DELETE_ON_ERROR:
 
 all: cells rtl
@@ -45,6 +45,27 @@ crossings: all
 	for corner in $(CROSSINGS); do for bench in gen_temp startup buf_stb levels; do \
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner || exit 1; \
 	done; done
+
+# LAYOUT
+# The matched capacitor array, drawn in Magic and checked outside CI until the whole core is drawn
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
+KIT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/drc/run_drc.py
+NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
+PYTHON_EXE ?= python3
+
+layout: build/layout/cap_array.png
+	rm -rf build/layout/drc
+	$(PYTHON_EXE) $(KIT_DRC) --path=build/layout/cap_array.gds --topcell=cap_array --run_dir=build/layout/drc --mp=1 --no_density
+	$(MAGIC) layout/cap_array_extract.tcl </dev/null
+	netgen -batch lvs "build/layout/cap_array_lvs.spice cap_array" "layout/cap_array.spice cap_array" $(NETGEN_SETUP) build/layout/cap_array_lvs.out
+	grep -q "Circuits match uniquely" build/layout/cap_array_lvs.out
+	! grep -q "Property errors" build/layout/cap_array_lvs.out
+
+build/layout/cap_array.gds: layout/cap_array.tcl
+	$(MAGIC) layout/cap_array.tcl </dev/null
+
+build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py
+	klayout -zz -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/cap_array_png.py
 
 clean:
 	rm -rf build
