@@ -57,7 +57,7 @@ not in CI yet, because the array is one block of a core that is not drawn.
 
 Note that the extracted wiring of each capacitor net is about 398 fF, against the 40 fF that the schematic core
 carries as its estimated wire load on cref and ct. Both nets carry the same load, so the temperature-mode ratio does
-not move, but each oscillator runs about 1.4 % slower than the schematic core.
+not move, but each oscillator runs about 1.3 % slower than the schematic core.
 
 Not done yet: the coupling over the rails is beyond Magic's model and was not estimated, and the antenna and fill
 checks were not run.
