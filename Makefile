@@ -5,12 +5,13 @@ export PDK_ROOT PDK
 XSCHEMRC := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard cells/*.sch)))
 NETLISTS := $(CELLS:%=build/cells/%.spice)
+SYMBOLS := $(CELLS:%=build/symbols/%.sym)
 PYTHON ?= python3
 
-.PHONY: all cells rtl test conversion pulling crossings layout clean
+.PHONY: all cells symbols rtl test conversion pulling crossings layout clean
 .DELETE_ON_ERROR:
 
-all: cells rtl
+all: cells rtl $(SYMBOLS)
 
 cells: $(NETLISTS)
 
@@ -20,6 +21,18 @@ build/cells/%.spice: cells/%.sch
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $< > build/cells/$*.log 2>&1
 	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/cells/$*.log)"; rm -f $@; exit 1; }
+
+# The committed symbols in cells/ are these, copied by make symbols
+build/symbols/%.sym: cells/%.sch
+	@mkdir -p build/symbols build/home/.xschem
+	cp $< build/symbols/
+	cd build/symbols && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+	  --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow force' $*.sch > $*.log 2>&1
+	@rm -f build/symbols/$*.sch
+	@test -s $@ || { echo "xschem wrote no symbol $* (see build/symbols/$*.log)"; exit 1; }
+
+symbols: $(SYMBOLS)
+	cp $(SYMBOLS) cells/
 
 rtl: build/rtl/trevik_ctrl.vvp
 
