@@ -14,7 +14,7 @@ Rtap_low ref_low tap_low 100k
 Xdecouple_low tap_low 0 cap_cmim w=36.5e-6 l=36.5e-6
 Xbuf_low vdda 0 pbias tap_low vl thr_buf
 Vsense_low sense_low 0 0.55
-Xcmp_low vdda 0 pbias vl sense_low s cmp
+Xcmp_low vdda 0 pbias vl sense_low s vdda cmp
 Xlatch_low s 0 cparasitic C=5f
 
 * HIGH THRESHOLD, LOADED BY THE HIGH COMPARATOR
@@ -23,7 +23,7 @@ Rtap_high ref_high tap_high 100k
 Xdecouple_high tap_high 0 cap_cmim w=36.5e-6 l=36.5e-6
 Xbuf_high vdda 0 pbias tap_high vh thr_buf
 Vsense_high sense_high 0 1.25
-Xcmp_high vdda 0 pbias sense_high vh r cmp
+Xcmp_high vdda 0 pbias sense_high vh r vdda cmp
 Xlatch_high r 0 cparasitic C=5f
 
 .control

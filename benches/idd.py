@@ -8,6 +8,7 @@ from measure.edges import crossings, mean_over
 
 RELEASE = 60e-6
 CYCLES = 4
+IDLE = (40e-6, 58e-6)  # run low, after the operating point has settled
 
 
 def supply_current(path, vddd):
@@ -17,16 +18,19 @@ def supply_current(path, vddd):
     if edges.size < CYCLES + 2:
         raise MeasureError(f"{path.name}: {edges.size} cycles of osc_a after release, {CYCLES + 2} needed")
     # whole cycles from the second edge on, so the release transient is left out
-    return -mean_over(run["x"], run["idda"], edges[1], edges[1 + CYCLES])
+    return -mean_over(run["x"], run["idda"], edges[1], edges[1 + CYCLES]), -mean_over(run["x"], run["idda"], *IDLE)
 
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
-    modes = {mode: 1e6 * supply_current(folder / f"idd_{mode}.dat", vddd) for mode in ("temp", "hum")}
-    for mode, current in modes.items():
-        print(figure(f"idda_{mode}_ua", current))
-    print(figure("idda_ua", largest(modes)))
+    running, idle = {}, {}
+    for mode in ("temp", "hum"):
+        running[mode], idle[mode] = (1e6 * current for current in supply_current(folder / f"idd_{mode}.dat", vddd))
+        print(figure(f"idda_{mode}_ua", running[mode]))
+        print(figure(f"idle_{mode}_ua", idle[mode]))
+    print(figure("idda_ua", largest(running)))
+    print(figure("idle_ua", largest(idle)))
 
 
 if __name__ == "__main__":

@@ -11,6 +11,7 @@ C {ipin.sym} -160 240 0 0 {name=p3 lab=pbias}
 C {ipin.sym} -160 280 0 0 {name=p4 lab=inp}
 C {ipin.sym} -160 320 0 0 {name=p5 lab=inn}
 C {opin.sym} -160 360 0 0 {name=p6 lab=out}
+C {ipin.sym} -160 400 0 0 {name=p7 lab=run}
 T {FIRST STAGE} 120 120 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 200 280 0 0 {name=M1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
@@ -117,11 +118,35 @@ N 640 1190 640 1170 {lab=out}
 C {lab_pin.sym} 640 1170 0 1 {name=l33 sig_type=std_logic lab=out}
 N 600 1220 560 1220 {lab=second}
 C {lab_pin.sym} 560 1220 0 0 {name=l34 sig_type=std_logic lab=second}
-N 640 1250 640 1270 {lab=vss}
-C {lab_pin.sym} 640 1270 0 1 {name=l35 sig_type=std_logic lab=vss}
+N 640 1250 640 1270 {lab=foot}
+C {lab_pin.sym} 640 1270 0 1 {name=l35 sig_type=std_logic lab=foot}
 N 640 1220 750 1220 {lab=vss}
 C {lab_pin.sym} 750 1220 0 1 {name=l36 sig_type=std_logic lab=vss}
 T {minimum length} 660 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 1040 1220 0 0 {name=M10 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.15p ad=0.15p ps=1.6u pd=1.6u}
+N 1060 1190 1060 1170 {lab=foot}
+C {lab_pin.sym} 1060 1170 0 1 {name=l45 sig_type=std_logic lab=foot}
+N 1020 1220 980 1220 {lab=run}
+C {lab_pin.sym} 980 1220 0 0 {name=l46 sig_type=std_logic lab=run}
+N 1060 1250 1060 1270 {lab=vss}
+C {lab_pin.sym} 1060 1270 0 1 {name=l47 sig_type=std_logic lab=vss}
+N 1060 1220 1170 1220 {lab=vss}
+C {lab_pin.sym} 1170 1220 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {opens the output stage while run is low, when the low comparator idles at balance} 1080 1280 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 1220 0 0 {name=M11 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+N 1480 1190 1480 1170 {lab=vdda}
+C {lab_pin.sym} 1480 1170 0 1 {name=l49 sig_type=std_logic lab=vdda}
+N 1440 1220 1400 1220 {lab=run}
+C {lab_pin.sym} 1400 1220 0 0 {name=l50 sig_type=std_logic lab=run}
+N 1480 1250 1480 1270 {lab=out}
+C {lab_pin.sym} 1480 1270 0 1 {name=l51 sig_type=std_logic lab=out}
+N 1480 1220 1590 1220 {lab=vdda}
+C {lab_pin.sym} 1590 1220 0 1 {name=l52 sig_type=std_logic lab=vdda}
+T {holds out high while run is low} 1500 1280 0 0 0.2 0.2 {}
 T {WIRE LOADS} 120 1400 0 0 0.4 0.4 {}
 C {sg13g2_pr/cap_cpara.sym} 200 1560 0 0 {name=C1 model=cparasitic C=2f spiceprefix=X}
 C {lab_pin.sym} 200 1530 0 1 {name=l37 sig_type=std_logic lab=tail}
@@ -139,3 +164,7 @@ C {sg13g2_pr/cap_cpara.sym} 1460 1560 0 0 {name=C4 model=cparasitic C=2f spicepr
 C {lab_pin.sym} 1460 1530 0 1 {name=l43 sig_type=std_logic lab=second}
 C {lab_pin.sym} 1460 1590 0 1 {name=l44 sig_type=std_logic lab=vss}
 T {estimated wire load} 1500 1600 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cpara.sym} 1880 1560 0 0 {name=C5 model=cparasitic C=1f spiceprefix=X}
+C {lab_pin.sym} 1880 1530 0 1 {name=l53 sig_type=std_logic lab=foot}
+C {lab_pin.sym} 1880 1590 0 1 {name=l54 sig_type=std_logic lab=vss}
+T {estimated wire load} 1920 1600 0 0 0.2 0.2 {}

@@ -4,8 +4,8 @@
 Xdrive vdda vss iin run q qb vl cdrv osc_drive
 
 * WINDOW COMPARATORS
-Xhigh vdda vss pbias csense vh r cmp
-Xlow vdda vss pbias vl csense s cmp
+Xhigh vdda vss pbias csense vh r run cmp
+Xlow vdda vss pbias vl csense s run cmp
 
 * LATCH AND LEVEL SHIFT
 Xlatch vdda vss s r run q qb sr_latch
