@@ -14,6 +14,7 @@ C {iopin.sym} -400 -480 0 0 {name=p7 lab=cdrv}
 C {iopin.sym} -400 -460 0 0 {name=p8 lab=csense}
 C {iopin.sym} -400 -440 0 0 {name=p9 lab=ct}
 C {iopin.sym} -400 -420 0 0 {name=p10 lab=crh}
+C {ipin.sym} -400 -400 0 0 {name=p11 lab=vl}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -400 0 0 {name=MP0 l=0.5u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.6p ad=0.6p ps=4.6u pd=4.6u}
@@ -167,4 +168,33 @@ C {lab_pin.sym} 1500 130 0 0 {name=lw3b lab=vss}
 C {sg13g2_pr/cap_cpara.sym} 1600 100 0 0 {name=CW4 model=cparasitic spiceprefix=X C=8f}
 C {lab_pin.sym} 1600 70 0 0 {name=lw4a lab=csense}
 C {lab_pin.sym} 1600 130 0 0 {name=lw4b lab=vss}
+T {hold gates 1u: the unselected capacitor stays at V_L, so it has a DC path and is precharged for the next mode} 160 220 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_nmos.sym} 200 300 0 0 {name=MN10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 220 270 0 1 {name=lMN10_0 lab=ct}
+C {lab_pin.sym} 180 300 0 0 {name=lMN10_1 lab=mode}
+C {lab_pin.sym} 220 330 0 1 {name=lMN10_2 lab=vl}
+C {lab_pin.sym} 220 300 0 1 {name=lMN10_3 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 450 0 0 {name=MP10 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 220 420 0 1 {name=lMP10_0 lab=vl}
+C {lab_pin.sym} 180 450 0 0 {name=lMP10_1 lab=modeb}
+C {lab_pin.sym} 220 480 0 1 {name=lMP10_2 lab=ct}
+C {lab_pin.sym} 220 450 0 1 {name=lMP10_3 lab=vdda}
+C {sg13g2_pr/sg13_hv_nmos.sym} 400 300 0 0 {name=MN11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 420 270 0 1 {name=lMN11_0 lab=crh}
+C {lab_pin.sym} 380 300 0 0 {name=lMN11_1 lab=modeb}
+C {lab_pin.sym} 420 330 0 1 {name=lMN11_2 lab=vl}
+C {lab_pin.sym} 420 300 0 1 {name=lMN11_3 lab=vss}
+C {sg13g2_pr/sg13_hv_pmos.sym} 400 450 0 0 {name=MP11 l=0.5u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
+as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+C {lab_pin.sym} 420 420 0 1 {name=lMP11_0 lab=vl}
+C {lab_pin.sym} 380 450 0 0 {name=lMP11_1 lab=mode}
+C {lab_pin.sym} 420 480 0 1 {name=lMP11_2 lab=crh}
+C {lab_pin.sym} 420 450 0 1 {name=lMP11_3 lab=vdda}
 T {estimated wire loads} 1180 20 0 0 0.2 0.2 {}

@@ -36,3 +36,6 @@ T {ct} 125 36 0 1 0.2 0.2 {}
 B 5 147.5 57.5 152.5 62.5 {name=crh dir=inout}
 L 7 130 60 150 60 {}
 T {crh} 125 56 0 1 0.2 0.2 {}
+B 5 -152.5 -2.5 -147.5 2.5 {name=vl dir=in}
+L 4 -150 0 -130 0 {}
+T {vl} -125 -4 0 0 0.2 0.2 {}

@@ -9,12 +9,13 @@ xbuf_hb vdda vss pbias vh vh_b thr_buf
 xbuf_lb vdda vss pbias vl vl_b thr_buf
 
 * OSCILLATOR A
-* The dummy switch is held in its humidity position, so C_REF sees the same switch as C_T and CRH.
-xsw_a vdda vss vdda vss iref_a iin_a cdrv_a csense_a vss cref mode_sw
+* The dummy switch is held in its humidity position, so C_REF sees the same switch as C_T and CRH. Its hold
+* switch on the unused side joins vss to vss.
+xsw_a vdda vss vdda vss iref_a iin_a cdrv_a csense_a vss cref vss mode_sw
 xosc_a vdda vddd vss iin_a pbias vh_a vl_a run_a cdrv_a csense_a osc_a relax_osc
 
 * OSCILLATOR B
-xsw_b vdda vss mode it iref_b iin_b cdrv_b csense_b ct crh mode_sw
+xsw_b vdda vss mode it iref_b iin_b cdrv_b csense_b ct crh vl_b mode_sw
 xosc_b vdda vddd vss iin_b pbias vh_b vl_b run_b cdrv_b csense_b osc_b relax_osc
 
 * C_REF, 16 UNITS
