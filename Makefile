@@ -20,11 +20,12 @@ build/cells/%.spice: cells/%.sch
 	@mkdir -p build/cells build/home/.xschem
 	HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' -o build/cells $< > build/cells/$*.log 2>&1
-	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/cells/$*.log)"; rm -f $@; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "xschem wrote no subcircuit $* (see build/cells/$*.log; after a pin change, run make symbols)"; rm -f $@; exit 1; }
 
 # The committed symbols in cells/ are these, copied by make symbols
 build/symbols/%.sym: cells/%.sch
 	@mkdir -p build/symbols build/home/.xschem
+	rm -f $@
 	cp $< build/symbols/
 	cd build/symbols && HOME=$(CURDIR)/build/home xschem -n -s -q -x --rcfile $(XSCHEMRC) \
 	  --tcl 'set undo_type memory' --command 'xschem make_symbol; xschem exit closewindow force' $*.sch > $*.log 2>&1
