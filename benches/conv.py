@@ -48,10 +48,12 @@ def main(mode):
     end = reference_edges[REFERENCE_CYCLES - 1]
     edge_count = count_between(crossings(time, run[measuring], level), release, end)
 
+    # DTR wanders about mid-rail for the first nanoseconds, before the logic is reset
     ready = crossings(time, run["dtr"], level)
+    ready = ready[ready > release]
     clock = crossings(time, run["sclk"], level)
     if ready.size == 0 or clock.size == 0 or ready[0] > clock[0]:
-        raise MeasureError("DTR did not rise before the host's first SCLK edge")
+        raise MeasureError("DTR did not rise between release and the host's first SCLK edge")
     code = read_word(time, run["sclk"], run["sdo"], level, BITS)
 
     print(figure("code", code))
