@@ -21,8 +21,12 @@ Setup
 
 The nine corners are kept in ``benches/crossings.toml`` beside the testbenches. It lies outside ``signoff/``, so CI
 does not run it, and it does not include the locked limits, so ``signoff sim`` judges nothing there. It carries the
-same cells, netlists and solver options as the sign-off configuration, and the gen_temp, startup and buf_stb
-benches with their post scripts and budgets. Each run has its own folder under ``build/crossings``.
+same cells and netlists as the sign-off configuration, and the gen_temp, startup and buf_stb benches with their post
+scripts and budgets. Each run has its own folder under ``build/crossings``.
+
+The runs below were made with backward Euler at reltol 1e-4, the solver options of the sign-off configuration at the
+time, and before the comparator's output stage was cut by run and mode_sw held its unselected capacitor. None of
+these benches contains mode_sw, and buf_stb loads each follower with a comparator input, which did not change.
 
 Note that gen_temp sweeps 30 to 45 C itself and reads its figures at 37 C, so the temperature of a crossing does not
 bear on it. Its figures at sf_cold and sf_hot are equal, and so are those at fs_cold and fs_hot. startup and buf_stb

@@ -107,15 +107,16 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - high
      - Gear-2 for every transient, once the stalls are mended.
      - conv_temp and conv_hum at every corner, with their CPU times in the README.
-     - Not mended. The stalls come from the kit's sg13_hv card (R13), so the options are unchanged
+     - Every deck now runs Gear-2, at trtol 0.03. conv_temp at typ ran through (57 CPU-minutes, scratch run); the
+       CI figures are in the README
    * - R13
      - Under Gear-2 every stop was inside a generator, and pbias moved 1.5 to 3 mV at each decision.
      - high
      - Keep the generators out of the core's switching, then find the loosest robust tolerances.
      - conv_temp and conv_hum at every corner; each solver trial in Design failures.
      - The stop is not caused by the generators. One oscillator on ideal bias and thresholds stops too, because
-       the non-RF sg13_hv card keeps its substrate network on (Design failures, whole circuit). The local bias is
-       not built
+       the non-RF sg13_hv card keeps its substrate network on (Design failures, whole circuit). trtol 0.03 carries a
+       conversion through. The local bias is not built
    * - R14
      - The whole circuit has no DC operating point in its idle state, and pulling fails its operating point after
        the first reset.
@@ -139,8 +140,8 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - While run is low the low comparators idle at their trip point and draw 3.1 to 5.0 uA.
      - medium
      - Gate the output stage or the tail with run.
-     - idd, idle beside running current.
-     - Not mended
+     - idd, idle beside running current (row ``idle_current``, at most 25 uA at typ).
+     - The output stage is cut by run, and the idle current fell from 26.7 to 23.5 uA at typ (signoff sim)
    * - R18
      - buf_stb biased its cells from an ideal current.
      - medium
@@ -170,7 +171,7 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - high
      - An explicit trtol in the ``[spice]`` options.
      - pulling, supply, idd and model at every corner.
-     - Not mended. Changing the options of the met whole-circuit rows waits for R13
+     - The ``[spice]`` options set ``trtol=0.03 xtrtol=0.03``, so every deck runs at one setting
    * - R23
      - 50 us of START high is too short after an abort near V_H at slow_cold.
      - medium
@@ -182,4 +183,5 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - high
      - Hold the unselected capacitor at V_L through a switch.
      - The R14 runs and the conversions after a mode change.
-     - Not mended
+     - mode_sw holds the unselected capacitor at oscillator B's V_L buffer. The idle operating point still needs
+       the transient fallback (R14)

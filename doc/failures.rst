@@ -69,9 +69,17 @@ Solver stalled at comparator decisions
    step cap. Zeroing the gate resistance alone did not help. The copy served the diagnosis only and is not used by
    any bench.
 
-   Not mended. Options only move the stop (table below), and none ran a whole 8-bit conversion. The fix must keep
-   rail-to-rail switching out of sg13_hv devices, for example the latch and steering logic on sg13_lv devices at
-   VDDD, whose cards have no substrate network, or wait for a kit whose sg13_hv card scales the network by rfmode.
+   A diagnostic copy that dropped the network from the latch, the steering gates, the comparator output stages and
+   ls_down alone also ran 10 ms clean, so the fatal steps are the logic edges. Three trial oscillators that moved the
+   latch and the gates onto sg13_lv devices at VDDD still stopped, at 41 to 547 us, because the sg13_lv card has no
+   Newton limiting either and the new sg13_hv level shifters and comparator stages flung their nodes as before.
+
+   Mended by the solver options. A tight truncation tolerance shortens the steps ahead of every comparator decision,
+   so that Newton starts near the answer at the latch edge. Gear-2 with trtol 0.03 (xtrtol 0.03 where the logic's
+   XSPICE devices are present) ran a whole 8-bit conv_temp at typ, code 256 against an edge count of 256, in 57
+   CPU-minutes and about 477,000 timepoints (signoff sim on a scratch copy of the configuration, on the circuit
+   before the comparator gating and the capacitor hold of the next entries). The price is about 370 timepoints a
+   decision.
 
    Solver trials on the single-oscillator deck at typ, 5 ms unless stated (stop time or 'ran'):
 
@@ -120,9 +128,38 @@ Solver stalled at comparator decisions
       * - defaults, 200 ns, substrate network zeroed (diagnostic copy)
         - ran, every deck
         - 27,842 to 29,923
+      * - ``trtol=0.1``, 10 ms
+        - stopped at 2.51 ms
+        - 49,753
+      * - ``trtol=0.03``, 10 ms
+        - ran, 360 s of CPU
+        - 316,994
+      * - ``reltol=1e-4 trtol=0.3``, 10 ms
+        - ran, 382 s of CPU
+        - 318,526
+      * - ``reltol=1e-5``, 10 ms
+        - ran, 327 s of CPU
+        - 255,256
+      * - defaults, latch and drive logic at L = 2 um, 10 ms
+        - stopped at 2.77 ms
+        - 20,821
 
    On the whole circuit, conv_temp at typ under Gear-2 with ``reltol=1e-4`` (trtol 1, set by the logic's XSPICE
-   devices) stopped at 2.163 ms, at ptat_gen's npn13G2 unit xq0, as it did on the first landing.
+   devices) stopped at 2.163 ms, at ptat_gen's npn13G2 unit xq0, as it did on the first landing. Under
+   ``reltol=1e-4 trtol=0.3 xtrtol=0.3`` it had not finished after 60 CPU-minutes and was stopped, and under
+   ``trtol=0.03 xtrtol=0.03`` it ran through in 57 CPU-minutes.
+
+Idle current above the running current
+   With START high the precharge ties each sense node to V_L, so the low comparator sits at its trip point and its
+   output inverter conducts. The idle current was 26.7 uA at typ against 20.7 uA while converting (idd, schematic).
+   The output stage is now cut by run, with out held high, which the latch ignores while run is low, and the idle
+   current is 23.5 uA. It stays above the running current because both currents of each oscillator go to their
+   dumps in idle.
+
+Netlist lost after a pin change
+   Once the xschem symbols were in ``cells/``, a schematic whose pins had changed netlisted to nothing, with exit
+   code 10 and an empty log, because xschem reads the stale symbol of the top cell. The make rule now says to run
+   ``make symbols``, and the sign-off configuration compares the committed symbols with a rebuild.
 
 Start-up bench could not fail a generator that never starts
    A ptat_gen whose start-up device cannot pull the cascode bias low only starts from leakage, late in the run, and
