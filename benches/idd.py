@@ -6,9 +6,9 @@ from measure import MeasureError
 from measure.data import figure, largest, read_columns
 from measure.edges import crossings, mean_over
 
-RELEASE = 60e-6
+RELEASE = 100e-6
 CYCLES = 4
-IDLE = (40e-6, 58e-6)  # run low, after the operating point has settled
+IDLE = (80e-6, 98e-6)  # run low, after start-up and precharge
 
 
 def supply_current(path, vddd):

@@ -2,11 +2,12 @@ idd: analog supply current of the whole circuit while converting, in each mode
 .include $ROOT/spice/trevik.spice
 
 * SUPPLIES
-vdda vdda 0 dc {vdd}
+* VDDA rises from 0 V in 10 us, so the run needs no operating point of the idle circuit.
+vdda vdda 0 pwl(0 0 10u {vdd})
 vddd vddd 0 dc {vddd}
 
 * CONTROL PINS
-vrun run_src 0 pwl(0 0 60u 0 60.005u {vddd})
+vrun run_src 0 pwl(0 0 100u 0 100.005u {vddd})
 rrun run_src run 1k
 * humidity selects the mode for the second run
 .param humidity=0
@@ -26,11 +27,11 @@ clb osc_b 0 5f
 .control
 set num_threads=1
 save v(osc_a) i(vdda)
-tran 200n 500u
+tran 200n 540u
 wrdata idd_temp.dat v(osc_a) i(vdda)
 alterparam humidity=1
 reset
-tran 200n 500u
+tran 200n 540u
 wrdata idd_hum.dat v(osc_a) i(vdda)
 rusage totalcputime
 .endc

@@ -2,12 +2,17 @@ supply: temperature-mode ratio of the whole analog circuit at 3.0 V and 3.6 V
 .include $ROOT/spice/trevik.spice
 
 * SUPPLIES
-vdda vdda 0 dc 3.0
+* VDDA rises from 0 V in 10 us, so the run starts from the trivial operating point and the generators come up
+* through their start-up. The idle circuit's own operating point needs ngspice's transient fallback, which failed
+* at fast_hot.
+.param vsupply=3.0
+vdda vdda 0 pwl(0 0 10u {vsupply})
 vddd vddd 0 dc {vddd}
 
 * CONTROL PINS
-* run is driven through 1 kohm with 5 ns edges, as the control logic would drive it.
-vrun run_src 0 pwl(0 0 60u 0 60.005u {vddd})
+* run is driven through 1 kohm with 5 ns edges, as the control logic would drive it. It rises once both
+* capacitors are precharged to V_L.
+vrun run_src 0 pwl(0 0 100u 0 100.005u {vddd})
 rrun run_src run 1k
 vmode mode_src 0 dc 0
 rmode mode_src mode 1k
@@ -25,10 +30,11 @@ clb osc_b 0 5f
 .control
 set num_threads=1
 save v(osc_a) v(osc_b)
-tran 200n 1.1m
+tran 200n 1.14m
 wrdata supply_30.dat v(osc_a) v(osc_b)
-alter vdda dc=3.6
-tran 200n 1.1m
+alterparam vsupply=3.6
+reset
+tran 200n 1.14m
 wrdata supply_36.dat v(osc_a) v(osc_b)
 rusage totalcputime
 .endc
