@@ -123,7 +123,9 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - high
      - An idle state that converges at DC at every corner.
      - pulling, supply and idd at every corner.
-     - Not mended
+     - Not mended. supply and idd now power up from 0 V and need no idle operating point. pulling still fails its
+       operating point after the first reset, and the conversions reach theirs by dynamic gmin with the logic in
+       place
    * - R15
      - Six conversions at the Gear-2 pace do not fit CI.
      - high

@@ -188,6 +188,15 @@ No reset edge at time zero
    With RST_N low from the first timestep, every output stayed unknown under Icarus in d_cosim, because Icarus sees
    no edge on an input that starts low. The benches start RST_N high and pulse it low after the first timestep.
 
+Operating point of the idle circuit at fast_hot
+   With the comparator gating and the capacitor hold in place and Gear-2 at trtol 0.03, the first operating point of
+   supply (VDDA 3.0 V, run low) failed gmin stepping, source stepping and the transient fallback at fast_hot, so the
+   row had no value (clean-clone CI run). At typ the same point converged only through the transient fallback. A
+   nodeset on the generator nodes from the typ operating point did not change either outcome. supply and idd now
+   ramp VDDA from 0 V in 10 us and release the oscillators at 100 us, so the run starts from the trivial operating
+   point and the generators come up through their start-up, as they do on the chip. The idle circuit's own
+   operating point is still not robust (design review R14).
+
 Operating point of the pulling bench
    The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first
    reset (alterparam and reset before the run of oscillator A alone) at every corner, in gmin and source stepping
