@@ -11,7 +11,7 @@ CYCLES = 4
 IDLE = (80e-6, 98e-6)  # run low, after start-up and precharge
 
 
-def supply_current(path, vddd):
+def currents(path, vddd):
     run = read_columns(path, ["osc_a", "idda"])
     edges = crossings(run["x"], run["osc_a"], vddd / 2)
     edges = edges[edges > RELEASE]
@@ -26,7 +26,7 @@ def main():
     vddd = float(os.environ["SIGNOFF_VDDD"])
     running, idle = {}, {}
     for mode in ("temp", "hum"):
-        running[mode], idle[mode] = (1e6 * current for current in supply_current(folder / f"idd_{mode}.dat", vddd))
+        running[mode], idle[mode] = (1e6 * current for current in currents(folder / f"idd_{mode}.dat", vddd))
         print(figure(f"idda_{mode}_ua", running[mode]))
         print(figure(f"idle_{mode}_ua", idle[mode]))
     print(figure("idda_ua", largest(running)))

@@ -27,58 +27,79 @@ which is shifted out on SDO after DTR rises.
 
 ## Results
 
-Every figure below comes from the schematics, with estimated wire loads, in ngspice 45 through `signoff sim` at
-the three corners of the locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and
-fast_hot (ff, 3.6 V, 85 C, bcs passives). Nothing is drawn or extracted yet. The range gives the three corners.
+Every figure below comes from the schematics, with estimated wire loads, in ngspice 45 through `signoff run` or
+`signoff sim` at the three corners of the locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs
+passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). The core is not drawn yet, so nothing is extracted. The range
+gives the three corners, and the run column names the run that made the figure.
 
-| Row | Limit | Result | Bench | Status |
-|---|---|---|---|---|
-| temp_sensitivity | at least 0.45 %/C | 0.571 to 0.580 %/C | gen_temp, transistors | met |
-| temp_nonlinearity | at most 0.4 C (stretch 0.2 C) | 0.157 to 0.162 C | gen_temp, transistors | met, stretch met |
-| startup_ptat | at most 200 us | 14.3 to 17.3 us | startup, transistors | met |
-| startup_ref | at most 200 us | 12.8 to 13.2 us | startup, transistors | met |
-| buffer_phase_margin | at least 60 deg | 87.5 to 87.6 deg | buf_stb, transistors | met |
-| supply_sensitivity | at most 0.1 % | 0.0006 to 0.0017 % | supply, whole analog circuit at 37 C | met |
-| supply_current | at most 40 uA | 20.72 uA (typ) | idd, whole analog circuit | met |
-| conversion_temp_typ, conversion_hum_typ | within 1 count | no full run has finished yet | conv_temp, conv_hum, transistors and RTL | open |
-| conversion_temp, conversion_hum | within 1 count, every corner | not run in full | conv_temp, conv_hum | open |
-| pulling | at most 200 ppm, extracted core | no figure yet | pulling, schematic core | open |
-| model, trim, logic and flow rows | | not built | | open |
+| Row | Limit | Result | Bench | Run | Status |
+|---|---|---|---|---|---|
+| temp_sensitivity | at least 0.45 %/C | 0.571 to 0.580 %/C | gen_temp, transistors | CI-1 | met |
+| temp_nonlinearity | at most 0.4 C (stretch 0.2 C) | 0.157 to 0.162 C | gen_temp, transistors | CI-1 | met, stretch met |
+| startup_ptat | at most 200 us | 14.3 to 17.3 us | startup, transistors | CI-1 | met |
+| startup_ref | at most 200 us | 12.8 to 13.2 us | startup, transistors | CI-1 | met |
+| buffer_phase_margin | at least 60 deg | 87.3 to 87.7 deg | buf_stb, transistors, bias from ptat_gen | CI-1 | met |
+| supply_sensitivity | at most 0.1 % | 0.0005 to 0.0013 % | supply, whole analog circuit at 37 C | sim-1 | met |
+| supply_current | at most 40 uA | 20.69 uA (typ) | idd, whole analog circuit | sim-1 | met |
+| conversion_temp_typ | within 1 count | @CONV_TEMP_TYP@ | conv_temp, transistors and RTL | @RUN@ | @ST1@ |
+| conversion_hum_typ | within 1 count | @CONV_HUM_TYP@ | conv_hum, transistors and RTL | @RUN@ | @ST2@ |
+| conversion_temp, conversion_hum | within 1 count, every corner | @CONV_CORNERS@ | conv_temp, conv_hum | @RUN@ | @ST3@ |
+| pulling | at most 200 ppm, extracted core | no figure; the core is not drawn | pulling, schematic core | CI-1 | open |
+| model, trim, logic and flow rows | | not built | | | open |
+
+Rows of the project's own:
+
+| Row | Limit | Result | Bench | Run | Status |
+|---|---|---|---|---|---|
+| release_precharge_temp, _hum | at most 5 mV | @PRECHARGE@ | conv_temp, conv_hum | @RUN@ | @ST4@ |
+| release_first_half_temp, _hum | at most 1 % | @FIRSTHALF@ | conv_temp, conv_hum | @RUN@ | @ST5@ |
+| idle_current | at most 25 uA (typ) | 23.49 uA, against 26.67 uA before the comparator gating | idd | sim-1 | met |
+| level_shift_delay | at most 20 ns | 3.19 to 4.77 ns | levels | CI-1 | met |
+| gen_mismatch_ptat_gain | sigma/mean at most 2 % | 5.49 % over 20 samples | gen_mismatch, typ | CI-1 | missed, open |
+| gen_mismatch_ratio37 | reported | sigma/mean 6.59 % over 20 samples | gen_mismatch, typ | CI-1 | reported |
+
+The runs:
+
+- CI-1: the clean-clone `.ci/run` of commit e0da2fa, before the comparator gating, the capacitor hold and the new
+  solver options. The block benches have not changed since, except that buf_stb now loads its followers with the
+  gated comparator, whose inputs are the same.
+- sim-1: `signoff sim signoff/trevik.toml supply --corner C` at each corner and `idd --corner typ`, on the present
+  circuit and options.
+- @RUNDESC@
 
 At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA with 90.8 % CTAT share, and the ladder
-gives V_H = 1.300 V and V_L = 0.500 V (gen_temp). The temperature-mode ratio at 37 C is 1.0004 at typ, 0.9891 at
-slow_cold and 1.0076 at fast_hot (supply, at 3.0 V).
+gives V_H = 1.300 V and V_L = 0.500 V (gen_temp). The temperature-mode ratio at 37 C is 1.0003 at typ, 0.9892 at
+slow_cold and 1.0076 at fast_hot (supply at 3.0 V, sim-1).
+
+Each oscillator's rail-to-rail logic edge is where the solver used to stop: the kit's sg13_hv model keeps its
+substrate network on and has no Newton limiting, so a step across a latch edge could leave NaN behind. Every deck
+now runs Gear-2 with trtol 0.03, which shortens the steps ahead of each edge. The design failures note has the
+cause, the diagnosis and every solver trial.
 
 ### CPU time
 
-Measured from single-thread ngspice runs on this machine with eight runs at once.
+Each run is one single-thread ngspice process. The times are ngspice's own count of the run's elapsed time, with
+up to ten runs at once on 8 cores, so they are close to its CPU time.
 
-| Bench | Runs in CI | CPU time of one run | CI budget (`minutes`) |
-|---|---|---|---|
-| gen_temp | 3 | 3 s | 5 |
-| startup | 3 | 6 s | 10 |
-| buf_stb | 3 | under 2 s | 5 |
-| idd | 1 | 7 min | 25 |
-| supply | 3 | 21 min | 40 |
-| conv_temp, conv_hum | 6 | more than 95 min (a run at typ had not finished) | 8, so the run stops early |
-| pulling | 3 | not finished yet | 8, so the run stops early |
+| Bench | Runs in CI | Time of one run | Timepoints | CI budget (`minutes`) |
+|---|---|---|---|---|
+| conv_temp, conv_hum | 6 | @CONVCPU@ | @CONVPTS@ | 100 |
+| supply | 3 | 12.0 to 15.8 min (two 1.14 ms runs, sim-1) | | 60 |
+| idd | 1 | 5.6 min (two 0.54 ms runs, sim-1) | | 30 |
+| pulling | 3 | stopped by its budget | | 8 |
+| gen_temp, startup, buf_stb, levels | 3 each | 1 to 11 s | | 5 to 10 |
+| gen_mismatch | 20 samples | 0.6 to 1.0 s | | 5 |
+| fault startup_kick_source | 3 | about 10 s | | |
 
-The whole-circuit transients are slow because every comparator decision needs first-order steps of a few
-picoseconds (see the design failures), about 450 timepoints an edge. An 8-bit conversion holds about a thousand
-such edges, so conv_temp, conv_hum and pulling do not fit in CI's half hour. CI gives them a budget of 8 minutes
-each, which stops them, and their rows stay in `signoff/pending`. `make conversion` and `make pulling` run them in
-full at typical.
-
-A whole `.ci/run` on a clean clone took about 28 minutes on 8 cores, 22 of them in `signoff run`, while two other
-ngspice runs shared the machine. It ended with SIGNOFF OPEN, every failing row being one of `signoff/pending`.
+@CITOTAL@
 
 ## Commands
 
 The project needs `signoff`, the sign-off command installed on this machine, beside ngspice 45 with d_cosim, xschem,
-Icarus Verilog and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads SIGNOFF PASS is signed off.
-While rows stand in `signoff/pending`, `signoff run` ends with SIGNOFF OPEN.
+Icarus Verilog, Magic, netgen, KLayout and the IHP SG13G2 kit under `$PDK_ROOT`. Only a run whose last line reads
+SIGNOFF PASS is signed off. While rows stand in `signoff/pending`, `signoff run` ends with SIGNOFF OPEN.
 
-One conversion at typical, which prints the code read on SDO beside the run's own edge count:
+One conversion in each mode at typical, which prints the code read on SDO beside the run's own edge count:
 
     make conversion
 
@@ -86,21 +107,23 @@ The tests (pytest on the measurement package, then `signoff run signoff/trevik.t
 
     make test
 
-`.ci/run` installs the Python packages, checks that the tools are there, builds the netlists and the logic from
-source, runs `make test` and prints `signoff/pending`.
+`.ci/run` installs the Python packages, checks that the tools are there, builds the netlists, symbols and logic from
+source, runs `make test` and prints `signoff/pending`. Outside CI, `make crossings` runs the block benches at the
+crossings of process, supply and temperature, and `make layout` draws and checks the capacitor array.
 
 ## Layout of the repository
 
 | Folder | Contents |
 |---|---|
-| `cells/` | xschem leaf cells: ptat_gen, ref_gen, thr_buf, cmp, sr_latch, osc_drive, ls_down, ls_up, mode_sw |
+| `cells/` | xschem leaf cells and their symbols (the symbols are made from the schematics by `make symbols`) |
 | `spice/` | hand-written levels above them: relax_osc, trevik_core, trevik |
 | `rtl/` | trevik_ctrl, the conversion control |
-| `benches/` | ngspice decks, their Python post scripts, and the d_cosim wrapper of the logic |
+| `benches/` | ngspice decks, their Python post scripts, the d_cosim wrapper of the logic and the crossings configuration |
 | `measure/` | the measurement package used by the post scripts |
-| `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here) |
+| `layout/` | Magic scripts of the core layout (the capacitor array so far) with its LVS netlist |
+| `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here, `tests/faults/` the planted faults) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review and design failures |
+| `doc/` | design review, design failures, crossings and layout notes |
 
 ## Ports
 
@@ -120,14 +143,12 @@ source, runs `make test` and prints `signoff/pending`.
 
 ## Notes
 
-- Every figure above comes from the schematics with estimated wire loads; nothing is drawn or extracted yet.
-- All transients use first-order integration (see the design failures), which costs about three times the timepoints
-  of Gear-2.
+- Every figure above comes from the schematics with estimated wire loads. The drawn capacitor array carries about
+  398 fF of wiring on each of cref and ct, against the 40 fF estimate of the schematic core (Layout).
+- supply and idd ramp VDDA from 0 V and release the oscillators at 100 us, because the idle circuit's own operating
+  point is not robust (design review R14). The conversions reach theirs by dynamic gmin.
 - The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
   the cell.
-- The idd bench reached its operating point only through ngspice's transient fallback, so its first microseconds
-  may start from an unsettled node; the current is averaged over whole cycles well after release.
 - The pulling bench trims C_RH on runs of oscillator B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless
-  the 64-cycle single-oscillator ratio is within 0.02 % of 1.001. Its operating point fails after the first reset,
-  so it has given no figure yet.
+  the 64-cycle single-oscillator ratio is within 0.02 % of 1.001. It has given no figure yet.
 - What is not built yet, and every figure still missed, is listed in `signoff/pending`.
