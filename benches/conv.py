@@ -12,6 +12,7 @@ from measure.serial import read_word
 NAMES = ["osc_a", "osc_b", "sclk", "sdo", "dtr", "run", "cref", "ct", "crh", "vl_a", "vl_b"]
 REFERENCE_CYCLES = 256
 BITS = 9
+START_RISES = 2e-6  # the host raises START here, after its reset pulse
 
 # capacitor and V_L buffer of each oscillator in each mode
 CAPACITORS = {"temp": {"a": ("cref", "vl_a"), "b": ("ct", "vl_b")},
@@ -35,9 +36,12 @@ def main(mode):
     run = read_columns(folder / "conv.dat", NAMES)
     time, level = run["x"], vddd / 2
 
+    # Before the reset pulse the logic's outputs are unknown, and the bridges hold them at mid-rail, which ls_up
+    # can pass at fast_hot. Only what run does after START rises counts.
     releases = crossings(time, run["run"], vdda / 2)
+    releases = releases[releases > START_RISES]
     if releases.size != 1:
-        raise MeasureError(f"run rose {releases.size} times, once expected")
+        raise MeasureError(f"run rose {releases.size} times after START rose, once expected")
     release = releases[0]
 
     reference, measuring = ("osc_a", "osc_b") if mode == "temp" else ("osc_b", "osc_a")

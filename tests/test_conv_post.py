@@ -15,7 +15,7 @@ def square(time, frequency, start, high):
     return np.where((time < start) | (phase % 1 < 0.5), high, 0.0)
 
 
-def record(folder, flip=0, late_ready=False):
+def record(folder, flip=0, late_ready=False, run_pulses=()):
     """A conversion record in the column order that conv_temp writes, with code flip counts of error on SDO."""
     time = np.linspace(0, 14.2e-3, 284001)
     osc_a = square(time, 23.5e3, RELEASE, 1.2)
@@ -33,6 +33,9 @@ def record(folder, flip=0, late_ready=False):
     ready = 14.1e-3 if late_ready else reference[255] + 5e-6
     dtr = np.where(time > ready, 1.2, 0.0)
     run = np.where(time > RELEASE, 3.3, 0.0)
+    for begin, end in run_pulses:
+        run[(time >= begin) & (time < end)] = 3.3
+    dtr[(time > 0) & (time < 0.2e-6)] = 1.2 * (run_pulses != ())
     low = np.full_like(time, 0.5)
     columns = [osc_a, osc_b, sclk, sdo, dtr, run, low + 0.001, low + 0.002, low, low, low]
     table = np.column_stack([value for column in columns for value in (time, column)])
@@ -72,4 +75,18 @@ def test_dtr_after_the_first_sclk_edge_fails(tmp_path):
 
 
 def test_missing_record_fails(tmp_path):
+    assert post(tmp_path).returncode != 0
+
+
+def test_run_before_start_rises_is_left_out(tmp_path):
+    count = record(tmp_path, run_pulses=[(0.1e-6, 0.2e-6)])
+    result = post(tmp_path)
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+    assert values["code"] == count and values["code_error"] == 0
+    assert values["conversion_ms"] > 0
+
+
+def test_a_second_release_fails(tmp_path):
+    record(tmp_path, run_pulses=[(20e-6, 30e-6)])
     assert post(tmp_path).returncode != 0
