@@ -167,6 +167,13 @@ Start-up bench could not fail a generator that never starts
    instead of a miss. A generator that is off or still moving at the end of the 300 us record is now given the
    record length as its start-up time, which fails the 200 us row, and the bench prints whether it settled.
 
+Glitch on run before the reset read as a second release
+   At fast_hot, conv_hum's post script stopped with 'run rose 2 times' although the conversion itself was right
+   (code 284 against an edge count of 284). Before the host's reset pulse the logic's outputs are unknown, the
+   d_cosim bridges hold them at mid-rail, and ls_up passed that to run for about 100 ns at VDDD 1.32 V. The post
+   script now counts only what run does after START rises at 2 us, and a test holds both the early glitch and a
+   second release after START.
+
 Conversion control
 ------------------
 
