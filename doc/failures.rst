@@ -79,7 +79,8 @@ Solver stalled at comparator decisions
    XSPICE devices are present) ran a whole 8-bit conv_temp at typ, code 256 against an edge count of 256, in 57
    CPU-minutes and about 477,000 timepoints (signoff sim on a scratch copy of the configuration, on the circuit
    before the comparator gating and the capacitor hold of the next entries). The price is about 370 timepoints a
-   decision.
+   decision. On the present circuit the clean-clone CI run of commit e5b5dc6 ran all six conversions through, in
+   61 to 83 minutes each, every code equal to its edge count.
 
    Solver trials on the single-oscillator deck at typ, 5 ms unless stated (stop time or 'ran'):
 

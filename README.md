@@ -41,9 +41,9 @@ gives the three corners, and the run column names the run that made the figure.
 | buffer_phase_margin | at least 60 deg | 87.3 to 87.7 deg | buf_stb, transistors, bias from ptat_gen | CI-1 | met |
 | supply_sensitivity | at most 0.1 % | 0.0005 to 0.0013 % | supply, whole analog circuit at 37 C | sim-1 | met |
 | supply_current | at most 40 uA | 20.69 uA (typ) | idd, whole analog circuit | sim-1 | met |
-| conversion_temp_typ | within 1 count | @CONV_TEMP_TYP@ | conv_temp, transistors and RTL | @RUN@ | @ST1@ |
-| conversion_hum_typ | within 1 count | @CONV_HUM_TYP@ | conv_hum, transistors and RTL | @RUN@ | @ST2@ |
-| conversion_temp, conversion_hum | within 1 count, every corner | @CONV_CORNERS@ | conv_temp, conv_hum | @RUN@ | @ST3@ |
+| conversion_temp_typ | within 1 count | code 256, edge count 256, error 0 | conv_temp, transistors and RTL | CI-2 | met |
+| conversion_hum_typ | within 1 count | code 256, edge count 256, error 0 | conv_hum, transistors and RTL | CI-2 | met |
+| conversion_temp, conversion_hum | within 1 count, every corner | error 0 at every corner: temperature 182, 256, 340 and humidity 233, 256, 284 (slow_cold, typ, fast_hot) | conv_temp, conv_hum | CI-2 | met |
 | pulling | at most 200 ppm, extracted core | no figure; the core is not drawn | pulling, schematic core | CI-1 | open |
 | model, trim, logic and flow rows | | not built | | | open |
 
@@ -51,8 +51,8 @@ Rows of the project's own:
 
 | Row | Limit | Result | Bench | Run | Status |
 |---|---|---|---|---|---|
-| release_precharge_temp, _hum | at most 5 mV | @PRECHARGE@ | conv_temp, conv_hum | @RUN@ | @ST4@ |
-| release_first_half_temp, _hum | at most 1 % | @FIRSTHALF@ | conv_temp, conv_hum | @RUN@ | @ST5@ |
+| release_precharge_temp, _hum | at most 5 mV | 0.85 to 1.57 mV | conv_temp, conv_hum | CI-2 | met |
+| release_first_half_temp, _hum | at most 1 % | 0.47 to 0.56 % | conv_temp, conv_hum | CI-2 | met |
 | idle_current | at most 25 uA (typ) | 23.49 uA, against 26.67 uA before the comparator gating | idd | sim-1 | met |
 | level_shift_delay | at most 20 ns | 3.19 to 4.77 ns | levels | CI-1 | met |
 | gen_mismatch_ptat_gain | sigma/mean at most 2 % | 5.49 % over 20 samples | gen_mismatch, typ | CI-1 | missed, open |
@@ -65,7 +65,10 @@ The runs:
   gated comparator, whose inputs are the same.
 - sim-1: `signoff sim signoff/trevik.toml supply --corner C` at each corner and `idd --corner typ`, on the present
   circuit and options.
-- @RUNDESC@
+- CI-2: the clean-clone `.ci/run` of commit e5b5dc6, on the present circuit and solver options. Its conversions ran
+  through at every corner. At fast_hot the post script then stopped on a glitch of run before the reset, so these
+  two figures come from the fixed post script run again on that run's own records. The same run lost supply at
+  fast_hot to a failed operating point, since mended by the power-up of sim-1.
 
 At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA with 90.8 % CTAT share, and the ladder
 gives V_H = 1.300 V and V_L = 0.500 V (gen_temp). The temperature-mode ratio at 37 C is 1.0003 at typ, 0.9892 at
@@ -83,7 +86,7 @@ up to ten runs at once on 8 cores, so they are close to its CPU time.
 
 | Bench | Runs in CI | Time of one run | Timepoints | CI budget (`minutes`) |
 |---|---|---|---|---|
-| conv_temp, conv_hum | 6 | @CONVCPU@ | @CONVPTS@ | 100 |
+| conv_temp, conv_hum | 6 | 61 to 83 min (typ 62 and 63, slow_cold 75 and 83, fast_hot 67 and 61, temperature mode first) | 432,000 to 518,000, about 370 a decision | 100 |
 | supply | 3 | 12.0 to 15.8 min (two 1.14 ms runs, sim-1) | | 60 |
 | idd | 1 | 5.6 min (two 0.54 ms runs, sim-1) | | 30 |
 | pulling | 3 | stopped by its budget | | 8 |
@@ -91,7 +94,11 @@ up to ten runs at once on 8 cores, so they are close to its CPU time.
 | gen_mismatch | 20 samples | 0.6 to 1.0 s | | 5 |
 | fault startup_kick_source | 3 | about 10 s | | |
 
-@CITOTAL@
+CI-2 took 92 minutes on 8 cores, bounded by the slow_cold conversions, which started only after the shorter benches.
+The conversions are now listed first in the configuration, so one `.ci/run` should take about 90 minutes, about 550
+CPU-minutes in all. This misses the 30-minute aim of CI by three times, and on a 2-core machine it would exceed CI's
+120 minutes. A conversion costs about 370 timepoints a decision against the target of 85, because the tight trtol
+that keeps the kit's sg13_hv model out of its NaN is what spends them.
 
 ## Commands
 
