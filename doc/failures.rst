@@ -173,7 +173,8 @@ Glitch on run before the reset read as a second release
    (code 284 against an edge count of 284). Before the host's reset pulse the logic's outputs are unknown, the
    d_cosim bridges hold them at mid-rail, and ls_up passed that to run for about 100 ns at VDDD 1.32 V. The post
    script now counts only what run does after START rises at 2 us, and a test holds both the early glitch and a
-   second release after START.
+   second release after START. DTR wanders the same way in the first nanoseconds, which had made the printed
+   conversion time negative, so the conversion is now timed to the first DTR rise after release.
 
 Conversion control
 ------------------
