@@ -2,11 +2,10 @@ import os
 import sys
 from pathlib import Path
 
-import numpy as np
-
 from measure import MeasureError
 from measure.data import figure, largest, read_columns
 from measure.edges import count_between, crossings
+from measure.release import first_half_error, precharge_mv
 from measure.serial import read_word
 
 NAMES = ["osc_a", "osc_b", "sclk", "sdo", "dtr", "run", "cref", "ct", "crh", "vl_a", "vl_b"]
@@ -17,17 +16,6 @@ START_RISES = 2e-6  # the host raises START here, after its reset pulse
 # capacitor and V_L buffer of each oscillator in each mode
 CAPACITORS = {"temp": {"a": ("cref", "vl_a"), "b": ("ct", "vl_b")},
               "hum": {"a": ("cref", "vl_a"), "b": ("crh", "vl_b")}}
-
-
-def first_half_error(run, name, release, level):
-    """The first charging half period after release against the mean of the later ones, in percent."""
-    rises = crossings(run["x"], run[name], level)
-    falls = crossings(run["x"], run[name], level, rising=False)
-    rises, falls = rises[rises > release], falls[falls > release]
-    if falls.size < 6 or rises.size < 5:
-        raise MeasureError(f"{name} has too few edges after release")
-    steady = np.mean(falls[1:5] - rises[:4])
-    return 100 * ((falls[0] - release) / steady - 1)
 
 
 def main(mode):
@@ -68,11 +56,11 @@ def main(mode):
     # state at release
     distances = {}
     for side, (capacitor, low) in CAPACITORS[mode].items():
-        distance = 1e3 * abs(np.interp(release, time, run[capacitor]) - np.interp(release, time, run[low]))
+        distance = precharge_mv(time, run[capacitor], run[low], release)
         distances[side] = distance
         print(figure(f"precharge_{side}_mv", distance))
     print(figure("precharge_mv", largest(distances)))
-    halves = {side: first_half_error(run, f"osc_{side}", release, level) for side in "ab"}
+    halves = {side: first_half_error(time, run[f"osc_{side}"], release, level) for side in "ab"}
     for side, error in halves.items():
         print(figure(f"first_half_{side}_pct", error))
     print(figure("first_half_pct", abs(largest(halves, magnitude=True))))
