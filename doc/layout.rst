@@ -61,3 +61,27 @@ not move, but each oscillator runs about 1.3 % slower than the schematic core.
 
 Not done yet: the coupling over the rails is beyond Magic's model and was not estimated, and the antenna and fill
 checks were not run.
+
+Own rule counts
+---------------
+
+``layout/rules.py`` counts two of the kit's rules with KLayout's database, apart from the kit's deck, and the ``rules``
+bench of ``signoff/trevik.toml`` runs it on the drawn array in CI:
+
+- LU.b. Every part of an N+ active area outside an N-well must lie within 20 um of a contacted P+ substrate tie. The
+  reach of each tie is its outline grown by a 64-sided polygon inscribed in the 20 um circle, so the count can err
+  only towards a violation, by at most 24 nm.
+- Wide-line spacing. Beside a Metal1 line wider than 0.3 um the space must be 0.22 um, and beside a Metal2 to Metal5
+  line wider than 0.39 um it must be 0.24 um, each over a parallel run above 1 um. Where width and run pass 10 um the
+  space is 0.6 um. On TopMetal2 beside a line wider than 5 um over a run above 50 um it is 5 um. A line counts as wide
+  where it survives shrinking and growing by just over half the width.
+
+On the array both counts are 0 (bench ``rules`` at typ through ``signoff sim``). The array has no active area, so
+LU.b has nothing to judge there until the oscillators are drawn. The planted fault ``cap_array_channel`` draws the
+grounded rails 0.4 um nearer the units, and the Metal5 count then finds 240 spaces under 0.6 um (run on a patched
+copy of the tree).
+
+The pytest cases in ``tests/cases/rules/`` are small layouts written as boxes: a tie within reach, a tie out of reach
+on the diagonal (which a square reach would miss), a well tap and an uncontacted tie, a line beside a wide Metal5
+plate, narrow lines and a short run, and TopMetal2 runs either side of 50 um. A missing file, a file that is not a
+layout and a missing top cell each make the script fail.
