@@ -33,8 +33,11 @@ module trevik_ctrl (
 
   // The counters and the readout leave reset when START falls, while both oscillators are still
   // idle and SCLK is quiet, so the release and the held mode and length need no synchroniser.
+  // always_comb runs once at time zero after every process has started, so the registers see clear
+  // rise when START is high from power-up. A continuous assignment gave them no edge there, and SDO
+  // and DTR stayed unknown after RST_N.
   logic clear;
-  assign clear = start || !armed;
+  always_comb clear = start || !armed;
 
   // OSCILLATOR DOMAINS
   logic [1:0]            osc, ref_done, stalled;
