@@ -1,0 +1,3 @@
+# Each layer is derated by 0.3 against the platform's 0.05, which leaves the detailed router room on the new tracks.
+set_global_routing_layer_adjustment $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER) 0.3
+set_routing_layers -signal $::env(MIN_ROUTING_LAYER)-$::env(MAX_ROUTING_LAYER)
