@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SYMBOLS := $(CELLS:%=build/symbols/%.sym)
 PYTHON ?= python3
 
-.PHONY: all cells symbols rtl test conversion pulling crossings layout clean
+.PHONY: all cells symbols rtl test conversion pulling crossings layout logic flow rules clean
 .DELETE_ON_ERROR:
 
 all: cells rtl $(SYMBOLS)
@@ -60,12 +60,22 @@ crossings: all
 	  signoff sim benches/crossings.toml $$bench --corner $$corner --out build/crossings/$${bench}_$$corner || exit 1; \
 	done; done
 
+# Self-checking logic bench and reset test in Icarus, around the real-number model
+logic:
+	$(PYTHON) benches/logic.py
+
+# LOGIC FLOW
+# The kit's stock OpenROAD flow on trevik_ctrl, timed at the slow and fast Liberty with a 5 % derate
+flow:
+	bash flow/run.sh
+
 # LAYOUT
 # The matched capacitor array, drawn in Magic and checked outside CI until the whole core is drawn
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/drc/run_drc.py
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
 PYTHON_EXE ?= python3
+export PYTHON_EXE
 
 layout: build/layout/cap_array.png
 	rm -rf build/layout/drc
@@ -74,6 +84,10 @@ layout: build/layout/cap_array.png
 	netgen -batch lvs "build/layout/cap_array_lvs.spice cap_array" "layout/cap_array.spice cap_array" $(NETGEN_SETUP) build/layout/cap_array_lvs.out
 	grep -q "Circuits match uniquely" build/layout/cap_array_lvs.out
 	! grep -q "Property errors" build/layout/cap_array_lvs.out
+
+# Our own counts of LU.b and the wide-line spacing rules on the drawn array
+rules: build/layout/cap_array.gds
+	$(PYTHON_EXE) layout/rules.py build/layout/cap_array.gds cap_array
 
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAGIC) layout/cap_array.tcl </dev/null
