@@ -25,7 +25,7 @@ R24. The table keeps each failing case with its fix and the bench that covers it
        mode follows MODE while START is high.
      - conv_temp and conv_hum start after a START that changes the mode and print each capacitor's distance from
        V_L at release and the first half period against the steady one (own rows ``release_*``).
-     - Started at typ; no full run has finished. A hand run of one oscillator gave 0.16 mV and -0.54 %.
+     - CI-2 at every corner: 0.85 to 1.57 mV and 0.47 to 0.56 %.
    * - R2
      - A code offset cannot remove gain errors, and rhigh for I_T against rppd for I_REF is a gain error of up to
        1 C at the ends of 30 to 45 C.
@@ -39,9 +39,10 @@ R24. The table keeps each failing case with its fix and the bench that covers it
        at fast_hot.
      - high
      - A binary measuring counter that saturates at binary all ones, with a registered Gray copy for the crossing.
-     - A directed Icarus test at ratios 1.33, 1.34, 1.55 and 1.99 and a stalled reference was run outside CI; the
-       logic bench in CI is not built yet. conv_temp at fast_hot.
-     - Icarus, outside CI
+     - The logic bench (row ``logic_bench``) at ratios 1.33, 1.34, 1.55 and 1.99 in both modes and lengths, a
+       stalled reference and a stalled measuring oscillator, around the real-number model. conv_temp at fast_hot.
+       The planted fault ``logic_gray_swap`` swaps two Gray bits and must fail the logic bench.
+     - logic bench through ``signoff sim``, 0 of 718 checks failed; conv_temp at fast_hot in CI-2, code 340
    * - R4
      - A fixed C_RH against a C_REF that moves with the cap corner is 10 % apart at the outer corners, far from
        the near-lock case.
@@ -178,8 +179,9 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - 50 us of START high is too short after an abort near V_H at slow_cold.
      - medium
      - At least 70 us of START high.
-     - An abort-and-release run at slow_cold, as a row of the project's own.
-     - The conversion benches hold START high for 88 us; the abort run is not built
+     - The abort bench at slow_cold (own rows ``release_abort_precharge`` and ``release_abort_first_half``). START
+       aborts a temperature conversion 45 mV below osc A's V_H and stays high for 70 us.
+     - abort through ``signoff sim`` at slow_cold: 0.85 mV and 0.48 %
    * - R24
      - The unselected capacitor has no DC path, which failed the operating point without the logic.
      - high
