@@ -45,7 +45,11 @@ gives the three corners, and the run column names the run that made the figure.
 | conversion_hum_typ | within 1 count | code 256, edge count 256, error 0 | conv_hum, transistors and RTL | CI-2 | met |
 | conversion_temp, conversion_hum | within 1 count, every corner | error 0 at every corner: temperature 182, 256, 340 and humidity 233, 256, 284 (slow_cold, typ, fast_hot) | conv_temp, conv_hum | CI-2 | met |
 | pulling | at most 200 ppm, extracted core | no figure; the core is not drawn | pulling, schematic core | CI-1 | open |
-| model, trim, logic and flow rows | | not built | | | open |
+| logic_bench | 0 failed checks | 0 of 718 | logic, RTL and the real-number model in Icarus | sim-2 | met |
+| logic_reset | 0 unknown outputs | 0 | logic, RTL in Icarus | sim-2 | met |
+| flow_violations | 0 | 0 | flow, OpenROAD | sim-2 | met |
+| flow_setup_slack, flow_hold_slack | at least 0 ns | setup 78.63 ns, hold 0.179 ns (slow and fast Liberty, 5 % derate) | flow, OpenSTA | sim-2 | met |
+| model and trim rows | | not built | | | open |
 
 Rows of the project's own:
 
@@ -55,6 +59,10 @@ Rows of the project's own:
 | release_first_half_temp, _hum | at most 1 % | 0.47 to 0.56 % | conv_temp, conv_hum | CI-2 | met |
 | idle_current | at most 25 uA (typ) | 23.49 uA, against 26.67 uA before the comparator gating | idd | sim-1 | met |
 | level_shift_delay | at most 20 ns | 3.19 to 4.77 ns | levels | CI-1 | met |
+| release_abort_precharge | at most 5 mV (slow_cold) | 0.85 mV | abort, transistors and RTL | sim-2 | met |
+| release_abort_first_half | at most 1 % (slow_cold) | 0.48 % | abort, transistors and RTL | sim-2 | met |
+| layout_tie_distance | 0 areas | 0 (the array has no active area) | rules, drawn capacitor array | sim-2 | met |
+| layout_wide_space | 0 spaces | 0 | rules, drawn capacitor array | sim-2 | met |
 | gen_mismatch_ptat_gain | sigma/mean at most 2 % | 5.49 % over 20 samples | gen_mismatch, typ | CI-1 | missed, open |
 | gen_mismatch_ratio37 | reported | sigma/mean 6.59 % over 20 samples | gen_mismatch, typ | CI-1 | reported |
 
@@ -65,6 +73,8 @@ The runs:
   gated comparator, whose inputs are the same.
 - sim-1: `signoff sim signoff/trevik.toml supply --corner C` at each corner and `idd --corner typ`, on the present
   circuit and options.
+- sim-2: `signoff sim signoff/trevik.toml BENCH` on the present design: abort at slow_cold, logic, flow and rules
+  at typ.
 - CI-2: the clean-clone `.ci/run` of commit e5b5dc6, on the present circuit and solver options. Its conversions ran
   through at every corner. At fast_hot the post script then stopped on a glitch of run before the reset, so these
   two figures come from the fixed post script run again on that run's own records. The same run lost supply at
@@ -92,6 +102,10 @@ up to ten runs at once on 8 cores, so they are close to its CPU time.
 | pulling | 3 | stopped by its budget | | 8 |
 | gen_temp, startup, buf_stb, levels | 3 each | 1 to 11 s | | 5 to 10 |
 | gen_mismatch | 20 samples | 0.6 to 1.0 s | | 5 |
+| abort | 1 (slow_cold) | 2.5 min (sim-2) | | 10 |
+| logic | 1 | 16 to 22 s (sim-2) | | 3 |
+| flow | 1 | 1.8 min on 2 cores, 2.5 CPU-minutes (sim-2) | | 15 |
+| rules | 1 | under 2 s with the array's Magic run (sim-2) | | 2 |
 | fault startup_kick_source | 3 | about 10 s | | |
 
 CI-2 took 92 minutes on 8 cores, bounded by the slow_cold conversions, which started only after the shorter benches.
@@ -99,6 +113,30 @@ The conversions are now listed first in the configuration, so one `.ci/run` shou
 CPU-minutes in all. This misses the 30-minute aim of CI by three times, and on a 2-core machine it would exceed CI's
 120 minutes. A conversion costs about 370 timepoints a decision against the target of 85, because the tight trtol
 that keeps the kit's sg13_hv model out of its NaN is what spends them.
+
+## Logic and its flow
+
+trevik_ctrl is checked in Icarus around `model/trevik_analog.sv`, a real-number model of the two oscillators in which
+each half period is C (V_H - V_L)/I plus that oscillator's own overhead at its own current. `make logic` runs the
+self-checking bench: ratios of 1.33, 1.34, 1.55 and 1.99 in both modes and both lengths, a stalled reference and a
+stalled measuring oscillator, a START during a conversion, a mode change, SCLK before DTR and MODE and LONG changed
+while converting. The code read on SDO must equal the bench's own count of measuring edges and lie within one count
+of 2^n times the ratio. A reset test counts the outputs left unknown after RST_N with START held high.
+
+`make flow` runs the kit's OpenROAD-flow-scripts for ihp-sg13g2 on trevik_ctrl through detailed route and the final
+report, then times the routed design in OpenSTA at the slow Liberty (1.08 V, 125 C) and the fast (1.32 V, -40 C),
+each with a 5 % derate on the flow's own OpenRCX parasitics.
+
+| Clock | Period | Note |
+|---|---|---|
+| osc_a, osc_b | 1000 ns | ten times the fastest oscillator at any corner |
+| sclk | 100 ns | 10 MHz, the highest SCLK rate |
+| start | 1000 ns | only the falling edge clocks registers, and MODE and LONG settle 100 ns before it |
+
+SDO and DTR are timed against the next rising SCLK edge with 20 ns of host setup. The registered Gray copy is bounded
+to one measuring period on its way into the reference domain. Paths from the oscillators to SCLK are false, because
+DONE and the held result stop changing before DTR rises, and paths from START and RST_N to the other clocks are false,
+because they change only while both oscillators idle. In sim-2 the block has 852 cells and routes with no violation.
 
 ## Commands
 
@@ -116,7 +154,8 @@ The tests (pytest on the measurement package, then `signoff run signoff/trevik.t
 
 `.ci/run` installs the Python packages, checks that the tools are there, builds the netlists, symbols and logic from
 source, runs `make test` and prints `signoff/pending`. Outside CI, `make crossings` runs the block benches at the
-crossings of process, supply and temperature, and `make layout` draws and checks the capacitor array.
+crossings of process, supply and temperature, and `make layout` draws and checks the capacitor array. `make logic`,
+`make flow` and `make rules` run the logic bench, the logic flow and the own layout rule counts alone.
 
 ## Layout of the repository
 
@@ -125,9 +164,11 @@ crossings of process, supply and temperature, and `make layout` draws and checks
 | `cells/` | xschem leaf cells and their symbols (the symbols are made from the schematics by `make symbols`) |
 | `spice/` | hand-written levels above them: relax_osc, trevik_core, trevik |
 | `rtl/` | trevik_ctrl, the conversion control |
+| `model/` | the real-number model of the two oscillators |
+| `flow/` | the OpenROAD flow settings, constraints and timing script of trevik_ctrl |
 | `benches/` | ngspice decks, their Python post scripts, the d_cosim wrapper of the logic and the crossings configuration |
 | `measure/` | the measurement package used by the post scripts |
-| `layout/` | Magic scripts of the core layout (the capacitor array so far) with its LVS netlist |
+| `layout/` | Magic scripts of the core layout (the capacitor array so far), its LVS netlist and the own rule counts |
 | `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here, `tests/faults/` the planted faults) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | design review, design failures, crossings and layout notes |
