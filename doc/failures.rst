@@ -197,6 +197,14 @@ No reset edge at time zero
    With RST_N low from the first timestep, every output stayed unknown under Icarus in d_cosim, because Icarus sees
    no edge on an input that starts low. The benches start RST_N high and pulse it low after the first timestep.
 
+Readout unknown with START high from power-up
+   The counters and the readout are cleared by the rising edge of clear (START high, or not armed). With clear as a
+   continuous assignment, it was already high at time zero whenever START was, so RST_N added no edge and SDO and
+   DTR stayed unknown (logic bench, 6 failed checks and 2 unknown outputs in the reset test). clear is now set in an
+   always_comb block, which Icarus runs once at time zero after every process has started, so the registers see it
+   rise. The gates are the same, and the conversion benches were not affected, since their host raises START only
+   after the reset pulse (abort bench at slow_cold, same figures before and after).
+
 Operating point of the idle circuit at fast_hot
    With the comparator gating and the capacitor hold in place and Gear-2 at trtol 0.03, the first operating point of
    supply (VDDA 3.0 V, run low) failed gmin stepping, source stepping and the transient fallback at fast_hot, so the
