@@ -5,15 +5,16 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.data import figure, largest, read_columns
+from measure.data import figure, read_columns
 from measure.edges import crossings
-from measure.release import first_half_error, precharge_mv
+from measure.release import release_state
 
 NAMES = ["osc_a", "osc_b", "start", "run", "cref", "ct", "vl_a", "vl_b", "vh_a", "vh_b"]
 START_RISES = 2e-6  # the host raises START here, after its reset pulse
 
-# capacitor and thresholds of each oscillator in temperature mode
-SIDES = {"a": ("cref", "vl_a", "vh_a"), "b": ("ct", "vl_b", "vh_b")}
+# capacitor, V_L buffer and V_H buffer of each oscillator in temperature mode
+CAPACITORS = {"a": ("cref", "vl_a"), "b": ("ct", "vl_b")}
+HIGHS = {"a": "vh_a", "b": "vh_b"}
 
 
 def main():
@@ -36,20 +37,13 @@ def main():
     print(figure("start_high_us", 1e6 * pulse))
 
     # state at the abort
-    for side, (capacitor, _, high) in SIDES.items():
-        headroom = np.interp(abort, time, run[high]) - np.interp(abort, time, run[capacitor])
+    for side, (capacitor, _) in CAPACITORS.items():
+        headroom = np.interp(abort, time, run[HIGHS[side]]) - np.interp(abort, time, run[capacitor])
         print(figure(f"abort_below_vh_{side}_mv", 1e3 * headroom))
 
     # state at the second release
-    distances = {side: precharge_mv(time, run[capacitor], run[low], release)
-                 for side, (capacitor, low, _) in SIDES.items()}
-    for side, distance in distances.items():
-        print(figure(f"precharge_{side}_mv", distance))
-    print(figure("precharge_mv", largest(distances)))
-    halves = {side: first_half_error(time, run[f"osc_{side}"], release, level) for side in SIDES}
-    for side, error in halves.items():
-        print(figure(f"first_half_{side}_pct", error))
-    print(figure("first_half_pct", abs(largest(halves, magnitude=True))))
+    for name, value in release_state(time, run, CAPACITORS, release, level).items():
+        print(figure(name, value))
 
 
 if __name__ == "__main__":

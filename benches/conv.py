@@ -3,9 +3,9 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure.data import figure, largest, read_columns
+from measure.data import figure, read_columns
 from measure.edges import count_between, crossings
-from measure.release import first_half_error, precharge_mv
+from measure.release import release_state
 from measure.serial import read_word
 
 NAMES = ["osc_a", "osc_b", "sclk", "sdo", "dtr", "run", "cref", "ct", "crh", "vl_a", "vl_b"]
@@ -54,16 +54,8 @@ def main(mode):
     print(figure("conversion_ms", 1e3 * (ready[0] - release)))
 
     # state at release
-    distances = {}
-    for side, (capacitor, low) in CAPACITORS[mode].items():
-        distance = precharge_mv(time, run[capacitor], run[low], release)
-        distances[side] = distance
-        print(figure(f"precharge_{side}_mv", distance))
-    print(figure("precharge_mv", largest(distances)))
-    halves = {side: first_half_error(time, run[f"osc_{side}"], release, level) for side in "ab"}
-    for side, error in halves.items():
-        print(figure(f"first_half_{side}_pct", error))
-    print(figure("first_half_pct", abs(largest(halves, magnitude=True))))
+    for name, value in release_state(time, run, CAPACITORS[mode], release, level).items():
+        print(figure(name, value))
 
 
 if __name__ == "__main__":
