@@ -10,14 +10,14 @@ C {opin.sym} -400 -820 0 0 {name=p_it lab=it}
 C {opin.sym} -400 -780 0 0 {name=p_ip lab=ip}
 C {opin.sym} -400 -740 0 0 {name=p_pbias lab=pbias}
 T {CORE BRANCH A} -40 -800 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 0 -650 0 0 {name=MP1 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 0 -650 0 0 {name=MP1 l=10u w=22.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=6.78p ad=6.78p ps=45.8u pd=45.8u}
 C {lab_pin.sym} 20 -680 2 0 {name=l1 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} -20 -650 0 0 {name=l2 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 20 -620 2 0 {name=l3 sig_type=std_logic lab=s1}
 C {lab_pin.sym} 20 -650 2 0 {name=l4 sig_type=std_logic lab=vdda}
-T {4 pbias units, 1 uA} 70 -670 0 0 0.2 0.2 {}
+T {1 uA, 10 um long for matching, W holds pbias for the 2 um tails of thr_buf and cmp} 70 -670 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 0 -470 0 0 {name=MPC1 l=4u w=16u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=4.8p ad=4.8p ps=32.6u pd=32.6u}
@@ -51,9 +51,9 @@ C {lab_pin.sym} 20 100 2 0 {name=l19 sig_type=std_logic lab=q1}
 C {lab_pin.sym} 20 70 2 0 {name=l20 sig_type=std_logic lab=vss}
 T {weak inversion and long, for a low gds and pair offset} 70 50 0 0 0.2 0.2 {}
 T {CORE BRANCH B} 660 -800 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 700 -650 0 0 {name=MP2 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 700 -650 0 0 {name=MP2 l=10u w=22.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=6.78p ad=6.78p ps=45.8u pd=45.8u}
 C {lab_pin.sym} 720 -680 2 0 {name=l21 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 680 -650 0 0 {name=l22 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 720 -620 2 0 {name=l23 sig_type=std_logic lab=s2}
@@ -92,9 +92,9 @@ C {lab_pin.sym} 700 220 0 0 {name=l39 sig_type=std_logic lab=r}
 C {lab_pin.sym} 700 280 2 0 {name=l40 sig_type=std_logic lab=q2}
 T {57.5 k, VT ln 8 gives 1.0 uA at 37 C} 770 230 0 0 0.2 0.2 {}
 T {OUTPUTS} 1360 -800 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -650 0 0 {name=MP3 l=2u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -650 0 0 {name=MP3 l=10u w=22.6u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=1.2p ad=1.2p ps=8.6u pd=8.6u}
+as=6.78p ad=6.78p ps=45.8u pd=45.8u}
 C {lab_pin.sym} 1420 -680 2 0 {name=l41 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1380 -650 0 0 {name=l42 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1420 -620 2 0 {name=l43 sig_type=std_logic lab=s3}
@@ -108,14 +108,14 @@ C {lab_pin.sym} 1380 -470 0 0 {name=l46 sig_type=std_logic lab=pcas}
 C {lab_pin.sym} 1420 -440 2 0 {name=l47 sig_type=std_logic lab=it}
 C {lab_pin.sym} 1420 -470 2 0 {name=l48 sig_type=std_logic lab=vdda}
 T {cascode, high output resistance into the oscillator mirror} 1470 -490 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -290 0 0 {name=MP4 l=2u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -290 0 0 {name=MP4 l=10u w=6.05u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
+as=1.815p ad=1.815p ps=12.7u pd=12.7u}
 C {lab_pin.sym} 1420 -320 2 0 {name=l49 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1380 -290 0 0 {name=l50 sig_type=std_logic lab=pbias}
 C {lab_pin.sym} 1420 -260 2 0 {name=l51 sig_type=std_logic lab=s4}
 C {lab_pin.sym} 1420 -290 2 0 {name=l52 sig_type=std_logic lab=vdda}
-T {one unit, 0.27 uA PTAT share} 1470 -310 0 0 0.2 0.2 {}
+T {0.27 uA PTAT share, W trimmed for that current} 1470 -310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_pmos.sym} 1400 -110 0 0 {name=MPC4 l=4u w=4u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=1.2p ad=1.2p ps=8.6u pd=8.6u}
