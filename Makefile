@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SYMBOLS := $(CELLS:%=build/symbols/%.sym)
 PYTHON ?= python3
 
-.PHONY: all cells symbols rtl test conversion pulling crossings layout logic flow rules clean
+.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout logic flow rules clean
 .DELETE_ON_ERROR:
 
 all: cells rtl $(SYMBOLS)
@@ -52,6 +52,13 @@ conversion: all
 
 pulling: all
 	signoff sim signoff/trevik.toml pulling --corner typ --out build/signoff/pulling
+
+# The real-number model against transistors at typical, and the one-point trim of 20 mismatch samples
+model: all
+	signoff sim signoff/trevik.toml model --corner typ --out build/signoff/model
+
+trim: all
+	signoff sim signoff/trevik.toml trim --corner typ --samples 20 --out build/signoff/trim
 
 # Each block's short bench at the crossings of process, supply and temperature, outside CI
 CROSSINGS := ss_cold ss_cold_wcs ff_hot_low sf_cold sf_hot fs_cold fs_hot rc_bcs rc_wcs

@@ -7,20 +7,38 @@ from measure.data import figure, read_columns
 from measure.edges import count_between, crossings
 from measure.release import release_state
 from measure.serial import read_word
+from model import Model
+from model_blocks import ROOT, Simulator, block_runs, write_params
 
 NAMES = ["osc_a", "osc_b", "sclk", "sdo", "dtr", "run", "cref", "ct", "crh", "vl_a", "vl_b"]
 REFERENCE_CYCLES = 256
 BITS = 9
 START_RISES = 2e-6  # the host raises START here, after its reset pulse
+NETLIST = ".include cells.spice"
 
 # capacitor and V_L buffer of each oscillator in each mode
 CAPACITORS = {"temp": {"a": ("cref", "vl_a"), "b": ("ct", "vl_b")},
               "hum": {"a": ("cref", "vl_a"), "b": ("crh", "vl_b")}}
 
 
-def main(mode):
-    folder = Path(os.environ["SIGNOFF_DIR"])
-    vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+def model_code(folder, vddd, mode):
+    """Code of the real-number model, with its parameters from block runs at this run's own corner."""
+    deck = (folder / "run.sp").read_text().splitlines()
+    if NETLIST not in deck:
+        raise MeasureError(f"run.sp: no line {NETLIST!r}, so the corner's header cannot be told from the deck")
+    header = folder / "model_header.spice"
+    header.write_text("\n".join(deck[1:deck.index(NETLIST)]) + "\n")
+
+    simulator = Simulator(folder=folder, header=header, netlist=folder / "cells.spice", vddd=vddd)
+    values, tables, _ = block_runs(simulator)
+    params = folder / "model_params.txt"
+    write_params(params, values, tables, os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
+    model = Model(folder, ROOT / "model" / "trevik_analog.sv")
+    return model.run(params, mode == "hum", "model_conversion")[2], sum(simulator.cpu.values())
+
+
+def conversion(folder, mode, vdda, vddd):
+    """The code read on SDO against the run's own edge count, and the state at release."""
     run = read_columns(folder / "conv.dat", NAMES)
     time, level = run["x"], vddd / 2
 
@@ -48,14 +66,23 @@ def main(mode):
         raise MeasureError("DTR did not rise between release and the host's first SCLK edge")
     code = read_word(time, run["sclk"], run["sdo"], level, BITS)
 
-    print(figure("code", code))
-    print(figure("edge_count", edge_count))
-    print(figure("code_error", abs(code - edge_count)))
-    print(figure("conversion_ms", 1e3 * (ready[0] - release)))
+    figures = {"code": code, "edge_count": edge_count, "code_error": abs(code - edge_count),
+               "conversion_ms": 1e3 * (ready[0] - release)}
+    return figures | release_state(time, run, CAPACITORS[mode], release, level)
 
-    # state at release
-    for name, value in release_state(time, run, CAPACITORS[mode], release, level).items():
-        print(figure(name, value))
+
+def main(mode):
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    vdda, vddd = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_VDDD"])
+    figures = conversion(folder, mode, vdda, vddd)
+    for name, value in figures.items():
+        print(figure(name, value), flush=True)
+
+    # MODEL
+    predicted, seconds = model_code(folder, vddd, mode)
+    print(figure("model_code", predicted))
+    print(figure("model_code_error", abs(predicted - figures["code"])))
+    print(f"cpu model block runs: {seconds:.1f} s")
 
 
 if __name__ == "__main__":
@@ -63,5 +90,5 @@ if __name__ == "__main__":
         if len(sys.argv) != 2 or sys.argv[1] not in CAPACITORS:
             raise MeasureError("usage: conv.py temp|hum")
         main(sys.argv[1])
-    except (MeasureError, KeyError) as error:
+    except (MeasureError, KeyError, OSError) as error:
         sys.exit(f"conv: {error}")

@@ -1,4 +1,5 @@
 import math
+import re
 from pathlib import Path
 
 import numpy as np
@@ -36,6 +37,26 @@ def read_columns(path, names, least_rows=2):
     columns = {"x": scale}
     columns.update({name: table[:, 2 * index + 1] for index, name in enumerate(names)})
     return columns
+
+
+def printed_values(path, names):
+    """Values that an ngspice log printed as 'name = value', one line each."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    record = path.read_text(errors="replace")
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", record, re.MULTILINE)
+        if len(found) != 1:
+            raise MeasureError(f"{path.name}: {len(found)} values of {name}, one expected")
+        try:
+            values[name] = float(found[0])
+        except ValueError:
+            raise MeasureError(f"{path.name}: {name} = {found[0]} is not a number") from None
+        if not math.isfinite(values[name]):
+            raise MeasureError(f"{path.name}: {name} is not finite")
+    return values
 
 
 def figure(name, value, digits=6):

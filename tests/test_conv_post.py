@@ -1,12 +1,22 @@
+import importlib.util
 import os
 import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
+import pytest
+
+from measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 RELEASE = 90e-6
+
+# conv.py imports the model benches beside it
+sys.path.insert(0, str(ROOT / "benches"))
+SPEC = importlib.util.spec_from_file_location("conv", ROOT / "benches" / "conv.py")
+conv = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(conv)
 
 
 def square(time, frequency, start, high):
@@ -44,20 +54,19 @@ def record(folder, flip=0, late_ready=False, run_pulses=()):
 
 
 def post(folder, mode="temp"):
+    """The post script as the bench runs it, model code included."""
     environment = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="3.3", SIGNOFF_VDDD="1.2")
     return subprocess.run([sys.executable, str(ROOT / "benches" / "conv.py"), mode], capture_output=True, text=True,
                           env=environment, cwd=ROOT)
 
 
-def figures(text):
-    return {name.strip(): float(value) for name, value in (line.split("=") for line in text.splitlines())}
+def transistor_figures(folder, mode="temp"):
+    return conv.conversion(folder, mode, 3.3, 1.2)
 
 
 def test_code_read_on_sdo_matches_the_edge_count(tmp_path):
     count = record(tmp_path)
-    result = post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = transistor_figures(tmp_path)
     assert values["code"] == count and values["edge_count"] == count
     assert values["code_error"] == 0
     assert abs(values["precharge_mv"] - 2.0) < 1e-6
@@ -65,28 +74,39 @@ def test_code_read_on_sdo_matches_the_edge_count(tmp_path):
 
 def test_a_wrong_code_shows_as_error(tmp_path):
     record(tmp_path, 2)
-    values = figures(post(tmp_path).stdout)
-    assert values["code_error"] == 2
+    assert transistor_figures(tmp_path)["code_error"] == 2
 
 
 def test_dtr_after_the_first_sclk_edge_fails(tmp_path):
     record(tmp_path, late_ready=True)
+    with pytest.raises(MeasureError):
+        transistor_figures(tmp_path)
     assert post(tmp_path).returncode != 0
 
 
 def test_missing_record_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        transistor_figures(tmp_path)
     assert post(tmp_path).returncode != 0
 
 
 def test_run_before_start_rises_is_left_out(tmp_path):
     count = record(tmp_path, run_pulses=[(0.1e-6, 0.2e-6)])
-    result = post(tmp_path)
-    assert result.returncode == 0, result.stderr
-    values = figures(result.stdout)
+    values = transistor_figures(tmp_path)
     assert values["code"] == count and values["code_error"] == 0
     assert values["conversion_ms"] > 0
 
 
 def test_a_second_release_fails(tmp_path):
     record(tmp_path, run_pulses=[(20e-6, 30e-6)])
-    assert post(tmp_path).returncode != 0
+    with pytest.raises(MeasureError):
+        transistor_figures(tmp_path)
+
+
+def test_the_model_code_cannot_be_left_out(tmp_path):
+    # without the run's deck the corner's header is unknown, so the post prints its code and then fails
+    count = record(tmp_path)
+    result = post(tmp_path)
+    assert result.returncode != 0
+    assert f"code = {count}" in result.stdout
+    assert "run.sp" in result.stderr

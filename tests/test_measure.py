@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.data import figure, largest, read_columns
+from measure.data import figure, largest, printed_values, read_columns
 from measure.edges import count_between, crossings, edge_ratio, mean_over
 from measure.linearity import endpoint_nonlinearity, sensitivity_pct
 from measure.pulling import pulling_ppm
@@ -253,3 +253,23 @@ def test_largest_fails_on_nothing_or_nan():
         largest({})
     with pytest.raises(MeasureError):
         largest({"a": float("nan")})
+
+
+# PRINTED VALUES
+def test_printed_values_are_read_by_name(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("Circuit: test\ni(vit) = 1.0002e-06\nc_ref = 2.66e-11  \nc_refx = 5\n")
+    assert printed_values(log, ["c_ref", "i(vit)"]) == {"c_ref": 2.66e-11, "i(vit)": 1.0002e-06}
+
+
+@pytest.mark.parametrize("text", ["c_ref = 1e-12\nc_ref = 2e-12\n", "c_ref = nan\n", "c_ref = 1e-12x\n", "other = 1\n"])
+def test_a_missing_twice_printed_or_garbled_value_fails(tmp_path, text):
+    log = tmp_path / "run.log"
+    log.write_text(text)
+    with pytest.raises(MeasureError):
+        printed_values(log, ["c_ref"])
+
+
+def test_a_missing_log_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        printed_values(tmp_path / "run.log", ["c_ref"])
