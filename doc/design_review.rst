@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by reading and hand calculation against the kit's model cards. A second
 reading of the plan added R10 and R11, and a review of the first landing, with short runs on a copy, added R12 to
 R24. The table keeps each failing case with its fix and the bench that covers it.
-"Run" says whether that bench has been run on the present design, and where.
+"Run" says whether that bench has been run on the present design, and where. The runs are those named in the
+README's results.
 
 .. list-table::
    :header-rows: 1
@@ -25,15 +26,18 @@ R24. The table keeps each failing case with its fix and the bench that covers it
        mode follows MODE while START is high.
      - conv_temp and conv_hum start after a START that changes the mode and print each capacitor's distance from
        V_L at release and the first half period against the steady one (own rows ``release_*``).
-     - CI-2 at every corner: 0.85 to 1.57 mV and 0.47 to 0.56 %.
+     - sim-3 at every corner: 0.85 to 1.57 mV and 0.46 to 0.56 %.
    * - R2
      - A code offset cannot remove gain errors, and rhigh for I_T against rppd for I_REF is a gain error of up to
        1 C at the ends of 30 to 45 C.
      - high
      - rppd in both generators, about 90 % CTAT from eight units at low current density, and the stored offset
        applied as a ratio.
-     - gen_temp at every corner; the trim bench is not built yet.
-     - gen_temp at all three corners
+     - gen_temp at every corner, and the trim bench, which trims at 37 C by the stored offset applied as a ratio
+       (row ``trimmed_error``, 20 samples at every corner, and own row ``trimmed_error_corner``, a part at slow_cold or
+       fast_hot read through the typical curve).
+     - trim through ``signoff sim`` (sim-3): 0.158 to 0.162 C under mismatch, 0.078 C and 0.048 C through the
+       typical curve
    * - R3
      - A Gray counter that saturates at all ones stops at a ratio of 4/3, so the temperature conversion ends early
        at fast_hot.
@@ -42,7 +46,7 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - The logic bench (row ``logic_bench``) at ratios 1.33, 1.34, 1.55 and 1.99 in both modes and lengths, a
        stalled reference and a stalled measuring oscillator, around the real-number model. conv_temp at fast_hot.
        The planted fault ``logic_gray_swap`` swaps two Gray bits and must fail the logic bench.
-     - logic bench through ``signoff sim``, 0 of 718 checks failed; conv_temp at fast_hot in CI-2, code 340
+     - logic bench through ``signoff sim``, 0 of 718 checks failed; conv_temp at fast_hot in sim-3, code 339
    * - R4
      - A fixed C_RH against a C_REF that moves with the cap corner is 10 % apart at the outer corners, far from
        the near-lock case.
@@ -54,24 +58,26 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - At codes near 400 the 0.3 % model row allows two counts of disagreement.
      - medium
      - A model target of 0.1 %, started from the transistors' release state.
-     - The model bench, not built yet.
-     - no
+     - The model bench against 16-cycle transistor runs in each mode (rows ``model_ratio_temp`` and
+       ``model_ratio_hum``), and the model's code beside each conversion (``model_code_temp``, ``model_code_hum``).
+     - model through ``signoff sim`` at every corner (sim-3): at most 0.0026 % and 0.041 %
    * - R6
      - The CI time was miscounted by more than a factor of two.
      - high
      - One bench for each job, explicit ``minutes`` on every bench, and a table of measured CPU times.
-     - The README's table of measured CPU times. The whole-circuit benches need far more than the plan's estimate
-       and run in full only outside CI.
-     - all benches but conv and pulling
+     - The README's table of measured CPU times. The whole-circuit benches need far more than the plan's estimate.
+     - Every bench but pulling was timed in sim-3. One ``.ci/run`` took 105 minutes and 560 CPU-minutes (CI-4),
+       about three times the 30 minutes on 8 cores
    * - R7
      - The kit draws one area mismatch for each npn13G2 instance whatever its Nx, so a 1:8 pair of two instances
        has a 14 % ratio sigma.
      - high
      - Every bipolar is a unit instance (8 and 64 in ptat_gen, 8 in ref_gen), common centroid, no Nx or m.
      - gen_mismatch, 20 fixed-seed samples of both generators at typ (rows ``gen_mismatch_ratio37`` and
-       ``gen_mismatch_ptat_gain``); the trim bench is not built yet.
-     - gen_mismatch in CI: the gain sigma of I_T is 5.5 % against its 2 % target, set by the ptat_gen mirror pair,
-       so the row is open
+       ``gen_mismatch_ptat_gain``), and the trim bench on the same blocks. The planted fault ``ptat_mirror_area``
+       shrinks the ptat_gen mirror pair and must fail ``trimmed_error``.
+     - gen_mismatch through ``signoff sim`` (sim-3): the gain sigma of I_T is 1.42 % after the mirror pair was
+       lengthened to 22.6/10 um, from 5.5 %
    * - R8
      - With self-heating on, the HBT model stalls at zero current and in the cold, where the start-up bench runs.
      - high
@@ -123,10 +129,12 @@ R24. The table keeps each failing case with its fix and the bench that covers it
        the first reset.
      - high
      - An idle state that converges at DC at every corner.
-     - pulling, supply and idd at every corner.
-     - Not mended. supply and idd now power up from 0 V and need no idle operating point. pulling still fails its
-       operating point after the first reset, and the conversions reach theirs by dynamic gmin with the logic in
-       place
+     - The idle_op bench, an operating point of the whole analog circuit with run low in each mode (own rows
+       ``idle_op_hold`` and ``idle_op_window``), and pulling, supply and idd at every corner.
+     - Since the unselected capacitor is held at V_L (R24), the idle circuit reaches its operating point by dynamic
+       gmin stepping alone at every corner in both modes, with every capacitor within 0.1 uV of its V_L buffer and
+       a ladder window of 0.70 to 0.91 V (idle_op through ``signoff sim``, sim-3). supply and idd still power up
+       from 0 V, and pulling has not been run again
    * - R15
      - Six conversions at the Gear-2 pace do not fit CI.
      - high
@@ -137,8 +145,9 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - The period overhead differs between the oscillators by up to 2731 ppm of the ratio.
      - medium
      - The model takes each oscillator's overhead at its own input current.
-     - The model bench, not built yet.
-     - no
+     - The model bench's overhead runs, a table of each oscillator's overhead 2 % either side of each of its
+       operating currents.
+     - model through ``signoff sim`` at every corner (sim-3)
    * - R17
      - While run is low the low comparators idle at their trip point and draw 3.1 to 5.0 uA.
      - medium
@@ -168,7 +177,8 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - medium
      - Count each fault as row times corners times samples.
      - README CPU table.
-     - The one fault built (startup_kick_source) reruns startup at three corners
+     - The README's CPU table counts the block runs inside each conversion and the model bench, the trim's 20
+       samples at each corner, and each fault's reruns
    * - R22
      - Decks without an XSPICE device run at trtol 7 and those with one at trtol 1.
      - high
@@ -181,7 +191,7 @@ R24. The table keeps each failing case with its fix and the bench that covers it
      - At least 70 us of START high.
      - The abort bench at slow_cold (own rows ``release_abort_precharge`` and ``release_abort_first_half``). START
        aborts a temperature conversion 45 mV below osc A's V_H and stays high for 70 us.
-     - abort through ``signoff sim`` at slow_cold: 0.85 mV and 0.48 %
+     - abort through ``signoff sim`` at slow_cold (sim-3): 0.85 mV and 0.47 %
    * - R24
      - The unselected capacitor has no DC path, which failed the operating point without the logic.
      - high

@@ -24,11 +24,66 @@ PTAT share moved with VDDA
    modulation. Both sinks now sit below the NMOS cascodes, and I_T/I_REF moves by less than 60 ppm.
 
 PTAT gain spread above its target
-   Twenty fixed-seed mismatch samples at typ give a sigma over mean of 5.5 % for the PTAT gain of I_T, against the
+   Twenty fixed-seed mismatch samples at typ gave a sigma over mean of 5.5 % for the PTAT gain of I_T, against the
    2 % that the trimmed error needs (gen_mismatch, schematic). Runs with mismatch left on only in parts of the
    circuit put 5.6 % on the ptat_gen mirror pair MP1 and MP2 (4/2 um), 1.3 % on the output copy MP3 and MPC3, 0.9 %
-   on MN1 and MN2, and nothing on the bipolars and resistors, whose mismatch only moves the current. Not mended
-   yet. A larger mirror area is the first thing to try.
+   on MN1 and MN2, and nothing on the bipolars and resistors, whose mismatch only moves the current.
+
+   The ratio error of the pair reaches R1 mainly through MN1 and MN2, which run at a gm/Id of about 11 /V. It adds
+   an offset that is not PTAT to the VT ln 8 across R1, so a sample with more current has a lower gain (0.286 %/C
+   at 1.07 uA against 0.348 %/C at 0.95 uA in the same run).
+
+   A larger overdrive in the mirror was ruled out because pbias also biases the 2 um tails of thr_buf and cmp. We
+   made the mirror devices longer at the same current density instead and set their width so that pbias keeps its
+   voltage. MP3 follows MP1, and MP4 is set for its 0.27 uA share at the new length. The cascodes are unchanged.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sizes (W/L in um)
+        - PTAT gain, sigma over mean
+        - ratio37, sigma over mean
+      * - MP1 to MP3 4/2, MP4 1/2 (before)
+        - 5.49 %
+        - 6.59 %
+      * - MP1 to MP3 22.85/10, MP4 6.15/10
+        - 1.42 %
+        - 4.59 %
+      * - MP1 to MP3 22.6/10, MP4 6.05/10 (kept)
+        - 1.42 %
+        - 4.59 %
+
+   Every line is gen_mismatch at typ, 20 samples, on the schematic. The first resize left a 1/2 um load on pbias
+   0.8 % low at typ and 1.6 % low at slow_cold (gen_temp, 37 C), so the widths were trimmed. With the kept sizes
+   that load current is within 1 % of its earlier value at the three corners, and so is the ip share.
+
+   The other generator rows still hold at typ, slow_cold and fast_hot (gen_temp, startup and buf_stb, schematic).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Row
+        - Before
+        - Kept sizes
+      * - temp_sensitivity
+        - 0.571 to 0.580 %/C
+        - 0.568 to 0.576 %/C
+      * - temp_nonlinearity
+        - 0.157 to 0.162 C
+        - 0.155 to 0.160 C
+      * - startup_ptat
+        - 14.3 to 17.1 us
+        - 16.2 to 19.9 us
+      * - buffer_phase_margin
+        - 87.3 to 87.7 deg
+        - 87.3 to 87.7 deg
+
+   At slow_cold (3.0 V, -20 C) the mirror devices keep 0.12 V above their saturation voltage, and MPC1, MPC2 and
+   MPC3 keep 0.82 V, 0.51 V and 1.79 V, as before (operating point of the gen_temp circuit, schematic). Every
+   start-up run settled at its full current, so no second zero-current state appeared.
+
+   The trim bench showed the spread as a slope error. Before the change the worst of 20 samples at typ was 0.520 C
+   after the one-point trim, against 0.5 C, and after it 0.158 C (trim, model fed by schematic block runs, sim-3).
 
 Loose tolerances zig-zagged the temperature sweep
    At reltol 1e-3 the DC sweeps of gen_temp zig-zagged by up to 4 % at slow_cold. The bench sets reltol 1e-6,

@@ -1,0 +1,246 @@
+Trevik datasheet
+================
+
+Trevik is the temperature and humidity monitor of an implantable neural-stimulator chip on IHP SG13G2. It resolves
+tissue heating to 0.5 C over 30 to 45 C after a one-point trim, and detects moisture entering the hermetic
+micro-package. Two relaxation oscillators run side by side and a counter turns their frequency ratio into one code. In
+temperature mode oscillator B charges C_T with a PTAT current I_T and oscillator A charges C_REF with a mostly CTAT
+reference current I_REF, so the code rises by about 0.57 %/C. In humidity mode both run on I_REF, and oscillator B
+charges the external humidity sensor at CRH, so the code follows the sensor's capacitance against C_REF.
+
+Block diagram
+-------------
+
+::
+
+    VDDA (3.3 V)                                                                  VDDD (1.2 V)
+      |                                                                               |
+    ptat_gen ---- I_T ------------+                                          trevik_ctrl
+      |  ip, pbias                |                                          (counters, Gray copy,
+    ref_gen ----- I_REF (A) ---+  |                                           PISO, START logic)
+      |  \------- I_REF (B) -+ |  |                                               |   ^    ^
+      |   ladder: V_H, V_L   | |  |                                     run, mode |   |    |
+      |        |             | |  |                                    ls_up x 2 <-+   |    |
+      |   thr_buf x 4        | |  |                                                    |    |
+      |        |             | |  v                                                    |    |
+      |        |             | | mode_sw (C_T or CRH) -> osc B: osc_drive, cmp x 2, ---+    |
+      |        |             | |                         sr_latch, ls_down -> osc_b       |
+      |        |             | v                                                          |
+      |        |             | mode_sw (dummy, C_REF) -> osc A: osc_drive, cmp x 2, ------+
+      |        |             |                           sr_latch, ls_down -> osc_a
+      |        +-------------+----- each oscillator has its own followers of V_H and V_L
+
+Each oscillator has its own input mirror, its own pair of threshold followers and its own comparators, so the two do
+not pull each other when their frequencies are close. The unselected capacitor is held at V_L through mode_sw, so
+that a mode change finds it precharged.
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Port
+     - Direction
+     - Domain
+     - Function
+   * - VDDA
+     - supply
+     -
+     - analog supply, 3.0 to 3.6 V
+   * - VDDD
+     - supply
+     -
+     - logic supply, 1.08 to 1.32 V
+   * - VSS
+     - ground
+     -
+     - one ground for both supplies and the substrate
+   * - CRH
+     - analog
+     - VDDA
+     - humidity sensor to VSS
+   * - RST_N
+     - in
+     - VDDD
+     - asynchronous reset, active low
+   * - START
+     - in
+     - VDDD
+     - high clears the result and precharges both capacitors, and the falling edge releases both oscillators
+   * - MODE
+     - in
+     - VDDD
+     - 0 for temperature, 1 for humidity, captured when START falls
+   * - LONG
+     - in
+     - VDDD
+     - 0 for 2^8 reference cycles, 1 for 2^16, captured when START falls
+   * - SCLK
+     - in
+     - VDDD
+     - serial clock from the host, at most 10 MHz
+   * - SDO
+     - out
+     - VDDD
+     - result, MSB first, 9 or 17 bits, valid after each rising SCLK edge
+   * - DTR
+     - out
+     - VDDD
+     - high when the result is ready, low after the last bit
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Condition
+     - Range
+     - Corner of the sign-off runs
+   * - VDDA
+     - 3.0 to 3.6 V
+     - 3.0 V at slow_cold, 3.3 V at typ, 3.6 V at fast_hot
+   * - VDDD
+     - 1.08 to 1.32 V
+     - 1.08, 1.2 and 1.32 V
+   * - Temperature
+     - -20 to 85 C, with the trimmed reading specified over 30 to 45 C
+     - -20, 37 and 85 C
+   * - Process
+     - tt, ss and ff MOS with typical, worst-case and best-case passives and bipolars
+     - ss with wcs at slow_cold, ff with bcs at fast_hot
+   * - Humidity sensor at CRH
+     - 25.92 pF at 0 %RH, rising by 0.0133 pF/%RH
+     - 50 %RH in the conversions
+
+Conversion timing
+-----------------
+
+START must stay high for at least 70 us, so that each follower can bring its capacitor back to V_L after an abort
+near V_H. While START is high the analog mode follows MODE, so the capacitor that the next conversion uses is
+precharged too. The falling edge of START captures MODE and LONG and releases both oscillators at once. The
+reference counter (osc A in temperature mode, osc B in humidity mode) counts 2^8 or 2^16 cycles, and the measuring
+counter, one bit wider, gives
+
+    N = 2^n f_meas / f_ref
+
+It saturates at binary all ones. When the reference counter overflows the result is held, and DTR rises. The host
+then clocks 9 or 17 bits out on SDO, and SCLK edges before DTR are ignored. DTR falls after the last bit.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - slow_cold
+     - typ
+     - fast_hot
+   * - Reference period, temperature mode (2 C_REF (V_H - V_L) / I_REF and the overhead)
+     - 51.2 us
+     - 42.8 us
+     - 35.0 us
+   * - 8-bit conversion, START falling to DTR, temperature mode
+     - 13.16 ms
+     - 10.99 ms
+     - 8.99 ms
+   * - 8-bit conversion, humidity mode
+     - 12.00 ms
+     - 11.00 ms
+     - 9.98 ms
+
+A 16-bit conversion takes 256 times as long, about 2.8 s at typ. The conversion times come from the conversion
+benches of run sim-3 (transistors and RTL, schematic), and the periods from the block runs of the model bench in the
+same run.
+
+Results
+-------
+
+Every figure below comes from the schematics with estimated wire loads. The core is not drawn yet, so nothing is
+extracted. A figure marked model comes from the real-number model with its parameters from block runs at that corner.
+Each cell is the worst value at that corner, over the samples where the row has them. The runs are named in the
+README.
+
+.. include:: rows.rst
+
+The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling row
+has no figure, because it is to be judged on the extracted core.
+
+Plots
+-----
+
+.. figure:: plots/ratio_temperature.png
+
+   Temperature-mode ratio f_B/f_A from 28 to 47 C at each corner's process and supply (sim-3). The model runs on
+   DC sweeps of the generators and followers, without the overhead.
+
+.. figure:: plots/humidity_code.png
+
+   8-bit humidity code of the model from 0 to 100 %RH at each corner (sim-3). One count is 7.7 %RH in 8-bit mode,
+   and a 16-bit conversion resolves 0.03 %RH.
+
+.. figure:: plots/trimmed_error.png
+
+   Error of the 20 mismatch samples at typ after the one-point trim at 37 C, read through the nominal curve (model,
+   sim-3).
+
+.. figure:: cap_array.png
+
+   The drawn C_REF and C_T array, 32 units in common centroid with a ring of dummies.
+
+The plots are made by ``doc/plots/make_plots.py`` from the stored runs that each title names.
+
+One-point trim
+--------------
+
+Each part is converted once at 37 C in temperature mode, and the difference from the nominal code is stored as
+dN = N37 - N37nom. Because a code offset cannot remove a gain error, the offset is applied as a ratio,
+
+    N_trimmed = N N37nom / (N37nom + dN)
+
+and the trimmed code is read through the nominal curve of the typical corner. Over 30 to 45 C the worst error of 20
+mismatch samples is 0.16 C at each corner, and a part at slow_cold or fast_hot trimmed this way and read through the
+typical curve is within 0.08 C.
+
+A worked example in 16-bit mode:
+
+- The nominal code at 37 C is N37nom = 65578, a ratio of 1.00064.
+- A part reads N37 = 68200 at 37 C, so dN = 2622 is stored.
+- Later the part reads N = 69500. The trimmed code is 69500 x 65578 / 68200 = 66828, a ratio of 1.01971.
+- Near 37 C the nominal curve rises by 0.573 %/C, so the reading is 37 + (1.01971 / 1.00064 - 1) / 0.00573 = 40.3 C.
+
+Noise
+-----
+
+This is an estimate from ngspice .noise at the operating point (noise bench, sim-3, schematic), not a transient noise
+run. The currents I_T and I_REF are taken at the oscillator input diodes, and the followers of osc A's V_H and V_L
+at their outputs.
+
+- The currents are averaged over one conversion, so their effect is their Allan deviation over the 8-bit window (9
+  to 13 ms). This gives 58 to 74 ppm for I_T and 168 ppm for I_REF, taken as independent although they share ip.
+- The thresholds count twice. Below one decision rate their Allan deviation scales the window V_H - V_L. Above it
+  each decision draws its own error, and the errors add up as a random walk over the 512 decisions of the window.
+  Osc B's followers are taken to be as noisy as osc A's and independent of them, with the shared ladder counted
+  twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - 8-bit code noise (rms counts)
+     - slow_cold
+     - typ
+     - fast_hot
+   * - From the currents
+     - 0.033
+     - 0.046
+     - 0.061
+   * - From the thresholds
+     - 0.070
+     - 0.100
+     - 0.133
+   * - Total
+     - 0.078
+     - 0.110
+     - 0.146
+
+The quantization noise of one count is 0.29 counts rms, so an 8-bit code is limited by its resolution. The
+comparators' own input noise is not in the estimate.

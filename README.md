@@ -27,62 +27,72 @@ which is shifted out on SDO after DTR rises.
 
 ## Results
 
-Every figure below comes from the schematics, with estimated wire loads, in ngspice 45 through `signoff run` or
-`signoff sim` at the three corners of the locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs
-passives) and fast_hot (ff, 3.6 V, 85 C, bcs passives). The core is not drawn yet, so nothing is extracted. The range
-gives the three corners, and the run column names the run that made the figure.
+Every figure below comes from the schematics, with estimated wire loads, in ngspice 45 at the three corners of the
+locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
+passives). The core is not drawn yet, so nothing is extracted. Each cell is the worst value at that corner, over the
+samples where the row has them, and a blank cell is a corner that the row does not judge. The source says whether a
+figure comes from transistors, the real-number model or the RTL. The datasheet has the same table with the
+conversion timing, the trim and the noise estimate.
 
-| Row | Limit | Result | Bench | Run | Status |
-|---|---|---|---|---|---|
-| temp_sensitivity | at least 0.45 %/C | 0.571 to 0.580 %/C | gen_temp, transistors | CI-1 | met |
-| temp_nonlinearity | at most 0.4 C (stretch 0.2 C) | 0.157 to 0.162 C | gen_temp, transistors | CI-1 | met, stretch met |
-| startup_ptat | at most 200 us | 14.3 to 17.3 us | startup, transistors | CI-1 | met |
-| startup_ref | at most 200 us | 12.8 to 13.2 us | startup, transistors | CI-1 | met |
-| buffer_phase_margin | at least 60 deg | 87.3 to 87.7 deg | buf_stb, transistors, bias from ptat_gen | CI-1 | met |
-| supply_sensitivity | at most 0.1 % | 0.0005 to 0.0013 % | supply, whole analog circuit at 37 C | sim-1 | met |
-| supply_current | at most 40 uA | 20.69 uA (typ) | idd, whole analog circuit | sim-1 | met |
-| conversion_temp_typ | within 1 count | code 256, edge count 256, error 0 | conv_temp, transistors and RTL | CI-2 | met |
-| conversion_hum_typ | within 1 count | code 256, edge count 256, error 0 | conv_hum, transistors and RTL | CI-2 | met |
-| conversion_temp, conversion_hum | within 1 count, every corner | error 0 at every corner: temperature 182, 256, 340 and humidity 233, 256, 284 (slow_cold, typ, fast_hot) | conv_temp, conv_hum | CI-2 | met |
-| pulling | at most 200 ppm, extracted core | no figure; the core is not drawn | pulling, schematic core | CI-1 | open |
-| logic_bench | 0 failed checks | 0 of 718 | logic, RTL and the real-number model in Icarus | sim-2 | met |
-| logic_reset | 0 unknown outputs | 0 | logic, RTL in Icarus | sim-2 | met |
-| flow_violations | 0 | 0 | flow, OpenROAD | sim-2 | met |
-| flow_setup_slack, flow_hold_slack | at least 0 ns | setup 78.63 ns, hold 0.179 ns (slow and fast Liberty, 5 % derate) | flow, OpenSTA | sim-2 | met |
-| model and trim rows | | not built | | | open |
+<!-- rows: written by doc/rows.py -->
+| Row | Limit | slow_cold | typ | fast_hot | Source | Run | Status |
+|---|---|---|---|---|---|---|---|
+| temp_sensitivity | at least 0.45 %/C | 0.568 | 0.573 | 0.576 | transistors, schematic | sim-3 | met |
+| temp_nonlinearity | at most 0.4 C | 0.155 | 0.158 | 0.16 | transistors, schematic | sim-3 | met |
+| temp_nonlinearity_stretch | at most 0.2 C | 0.155 | 0.158 | 0.16 | transistors, schematic | sim-3 | met |
+| supply_sensitivity | at most 0.1 % | 0.00119 | 3.11e-05 | 0.000819 | transistors, schematic | sim-3 | met |
+| startup_ptat | at most 200 us | 19.9 | 17.8 | 16.2 | transistors, schematic | sim-3 | met |
+| startup_ref | at most 200 us | 14.3 | 13.7 | 13.3 | transistors, schematic | sim-3 | met |
+| supply_current | at most 40 uA |  | 20.7 |  | transistors, schematic | sim-3 | met |
+| buffer_phase_margin | at least 60 deg | 87.7 | 87.6 | 87.3 | transistors, schematic | sim-3 | met |
+| pulling | at most 200 ppm | not run | not run | not run | extracted core |  | open |
+| pulling_stretch | at most 50 ppm | not run | not run | not run | extracted core |  | open |
+| conversion_temp_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | sim-3 | met |
+| conversion_hum_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | sim-3 | met |
+| conversion_temp | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | sim-3 | met |
+| conversion_hum | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | sim-3 | met |
+| model_code_temp | at most 1 counts | 0 | 0 | 0 | model, schematic | sim-3 | met |
+| model_code_hum | at most 1 counts | 0 | 0 | 0 | model, schematic | sim-3 | met |
+| model_ratio_temp | at most 0.3 % | 0.00258 | 0.000361 | 0.00122 | model, schematic | sim-3 | met |
+| model_ratio_hum | at most 0.3 % | 0.013 | 0.000546 | 0.0412 | model, schematic | sim-3 | met |
+| rh_monotonic | at most 0 steps | 0 | 0 | 0 | model, schematic | sim-3 | met |
+| trimmed_error | at most 0.5 C, 20 samples | 0.162 | 0.158 | 0.155 | model, schematic | sim-3 | met |
+| ratio_sigma | reported, 20 samples | 4.61 % | 4.58 % | 4.52 % | model, schematic | sim-3 | reported |
+| logic_bench | at most 0 checks |  | 0 |  | RTL | sim-3 | met |
+| logic_reset | at most 0 outputs |  | 0 |  | RTL | sim-3 | met |
+| flow_violations | at most 0 violations |  | 0 |  | OpenROAD flow | sim-3 | met |
+| flow_setup_slack | at least 0 ns |  | 78.6 |  | OpenROAD flow | sim-3 | met |
+| flow_hold_slack | at least 0 ns |  | 0.179 |  | OpenROAD flow | sim-3 | met |
+| trimmed_error_corner | at most 0.5 C | 0.0782 |  | 0.0484 | model, schematic | sim-3 | met |
+| idle_op_hold | at most 1 mV | 1.26e-07 | 8.31e-07 | 7.89e-05 | transistors, schematic | sim-3 | met |
+| idle_op_window | at least 0.6 V | 0.908 | 0.8 | 0.7 | transistors, schematic | sim-3 | met |
+| release_precharge_temp | at most 5 mV | 0.85 | 1.18 | 1.57 | transistors, schematic | sim-3 | met |
+| release_precharge_hum | at most 5 mV | 0.848 | 1.18 | 1.57 | transistors, schematic | sim-3 | met |
+| release_first_half_temp | at most 1 % | 0.463 | 0.504 | 0.563 | transistors, schematic | sim-3 | met |
+| release_first_half_hum | at most 1 % | 0.492 | 0.505 | 0.544 | transistors, schematic | sim-3 | met |
+| release_abort_precharge | at most 5 mV | 0.851 |  |  | transistors, schematic | sim-3 | met |
+| release_abort_first_half | at most 1 % | 0.472 |  |  | transistors, schematic | sim-3 | met |
+| gen_mismatch_ratio37 | reported, 20 samples | not run | 4.59 % | not run | transistors, schematic | sim-3 | reported |
+| gen_mismatch_ptat_gain | sigma/mean at most 2 %, 20 samples | not run | 1.42 % | not run | transistors, schematic | sim-3 | met |
+| idle_current | at most 25 uA |  | 23.5 |  | transistors, schematic | sim-3 | met |
+| level_shift_delay | at most 20 ns | 4.8 | 3.74 | 3.19 | transistors, schematic | sim-3 | met |
+| layout_tie_distance | at most 0 areas |  | 0 |  | drawn capacitor array | sim-3 | met |
+| layout_wide_space | at most 0 spaces |  | 0 |  | drawn capacitor array | sim-3 | met |
+<!-- end of rows -->
 
-Rows of the project's own:
+The run:
 
-| Row | Limit | Result | Bench | Run | Status |
-|---|---|---|---|---|---|
-| release_precharge_temp, _hum | at most 5 mV | 0.85 to 1.57 mV | conv_temp, conv_hum | CI-2 | met |
-| release_first_half_temp, _hum | at most 1 % | 0.47 to 0.56 % | conv_temp, conv_hum | CI-2 | met |
-| idle_current | at most 25 uA (typ) | 23.49 uA, against 26.67 uA before the comparator gating | idd | sim-1 | met |
-| level_shift_delay | at most 20 ns | 3.19 to 4.77 ns | levels | CI-1 | met |
-| release_abort_precharge | at most 5 mV (slow_cold) | 0.85 mV | abort, transistors and RTL | sim-2 | met |
-| release_abort_first_half | at most 1 % (slow_cold) | 0.48 % | abort, transistors and RTL | sim-2 | met |
-| layout_tie_distance | 0 areas | 0 (the array has no active area) | rules, drawn capacitor array | sim-2 | met |
-| layout_wide_space | 0 spaces | 0 | rules, drawn capacitor array | sim-2 | met |
-| gen_mismatch_ptat_gain | sigma/mean at most 2 % | 5.49 % over 20 samples | gen_mismatch, typ | CI-1 | missed, open |
-| gen_mismatch_ratio37 | reported | sigma/mean 6.59 % over 20 samples | gen_mismatch, typ | CI-1 | reported |
+- sim-3: `signoff sim signoff/trevik.toml BENCH` of every bench at the corners of its rows, on the circuits of this
+  commit (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options. The table is written from
+  the runs' `values.csv` by `doc/rows.py`.
+- CI-4: the clean-clone `.ci/run` of commit c5a9d5f, beside the locked limits. Every figure it made equals the
+  table's, and it ran the trim's samples at typ alone.
+- CI-2: the clean-clone `.ci/run` of commit e5b5dc6, an earlier circuit, whose conversion logs gave the timepoint
+  counts quoted under CPU time.
 
-The runs:
-
-- CI-1: the clean-clone `.ci/run` of commit e0da2fa, before the comparator gating, the capacitor hold and the new
-  solver options. The block benches have not changed since, except that buf_stb now loads its followers with the
-  gated comparator, whose inputs are the same.
-- sim-1: `signoff sim signoff/trevik.toml supply --corner C` at each corner and `idd --corner typ`, on the present
-  circuit and options.
-- sim-2: `signoff sim signoff/trevik.toml BENCH` on the present design: abort at slow_cold, logic, flow and rules
-  at typ.
-- CI-2: the clean-clone `.ci/run` of commit e5b5dc6, on the present circuit and solver options. Its conversions ran
-  through at every corner. At fast_hot the post script then stopped on a glitch of run before the reset, so these
-  two figures come from the fixed post script run again on that run's own records. The same run lost supply at
-  fast_hot to a failed operating point, since mended by the power-up of sim-1.
-
-At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA with 90.8 % CTAT share, and the ladder
-gives V_H = 1.300 V and V_L = 0.500 V (gen_temp). The temperature-mode ratio at 37 C is 1.0003 at typ, 0.9892 at
-slow_cold and 1.0076 at fast_hot (supply at 3.0 V, sim-1).
+At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA, and the ladder gives V_H = 1.298 V and
+V_L = 0.501 V (model bench block runs, sim-3). At the corner's own temperature the temperature-mode ratio is 0.714 at
+slow_cold, 1.0006 at typ and 1.327 at fast_hot (model bench transistor runs, sim-3).
 
 Each oscillator's rail-to-rail logic edge is where the solver used to stop: the kit's sg13_hv model keeps its
 substrate network on and has no Newton limiting, so a step across a latch edge could leave NaN behind. Every deck
@@ -91,28 +101,32 @@ cause, the diagnosis and every solver trial.
 
 ### CPU time
 
-Each run is one single-thread ngspice process. The times are ngspice's own count of the run's elapsed time, with
-up to ten runs at once on 8 cores, so they are close to its CPU time.
+Each run is one single-thread ngspice process. The times are each process's CPU time, or ngspice's own count of its
+elapsed time, measured in sim-3 with up to eight runs at once on 8 cores.
 
-| Bench | Runs in CI | Time of one run | Timepoints | CI budget (`minutes`) |
-|---|---|---|---|---|
-| conv_temp, conv_hum | 6 | 61 to 83 min (typ 62 and 63, slow_cold 75 and 83, fast_hot 67 and 61, temperature mode first) | 432,000 to 518,000, about 370 a decision | 100 |
-| supply | 3 | 12.0 to 15.8 min (two 1.14 ms runs, sim-1) | | 60 |
-| idd | 1 | 5.6 min (two 0.54 ms runs, sim-1) | | 30 |
-| pulling | 3 | stopped by its budget | | 8 |
-| gen_temp, startup, buf_stb, levels | 3 each | 1 to 11 s | | 5 to 10 |
-| gen_mismatch | 20 samples | 0.6 to 1.0 s | | 5 |
-| abort | 1 (slow_cold) | 2.5 min (sim-2) | | 10 |
-| logic | 1 | 16 to 22 s (sim-2) | | 3 |
-| flow | 1 | 1.8 min on 2 cores, 2.5 CPU-minutes (sim-2) | | 15 |
-| rules | 1 | under 2 s with the array's Magic run (sim-2) | | 2 |
-| fault startup_kick_source | 3 | about 10 s | | |
+| Bench | Runs in CI | CPU time of one run (sim-3) | CI budget (`minutes`) |
+|---|---|---|---|
+| conv_temp, conv_hum | 6 | 64 and 66 min at typ, 81 and 88 min at slow_cold, 69 and 63 min at fast_hot (temperature mode first), and 2.5 to 5.5 min of block runs in the post for the model's code | 120 |
+| model | 3 | 10.6 min at typ, 16.8 min at slow_cold, 11.3 min at fast_hot (two 16-cycle transistor runs of 4 to 6 min each, 34,000 to 38,000 timepoints) | 40 |
+| supply | 3 | 11.5 to 14.0 min (two 1.14 ms runs) | 60 |
+| idd | 1 | 4.3 min (two 0.54 ms runs) | 30 |
+| abort | 1 (slow_cold) | 2.8 min | 10 |
+| trim | 20 samples | 20 to 30 s a sample | 5 |
+| trim_corner | 2 | about 20 s | 5 |
+| gen_temp, startup, buf_stb, levels, noise, idle_op | 3 each | 1 to 10 s | 5 to 10 |
+| gen_mismatch | 20 samples | 0.7 to 1.3 s | 5 |
+| logic | 1 | 16 to 22 s | 3 |
+| flow | 1 | 2.8 CPU-minutes on 2 cores | 15 |
+| rules | 1 | under 2 s with the array's Magic run | 2 |
+| fault startup_kick_source | 3 | about 10 s | |
+| fault ptat_mirror_area | 20 samples | 20 to 30 s a sample | |
+| faults logic_gray_swap, cap_array_channel | 1 each | under 30 s | |
 
-CI-2 took 92 minutes on 8 cores, bounded by the slow_cold conversions, which started only after the shorter benches.
-The conversions are now listed first in the configuration, so one `.ci/run` should take about 90 minutes, about 550
-CPU-minutes in all. This misses the 30-minute aim of CI by three times, and on a 2-core machine it would exceed CI's
-120 minutes. A conversion costs about 370 timepoints a decision against the target of 85, because the tight trtol
-that keeps the kit's sg13_hv model out of its NaN is what spends them.
+The clean-clone `.ci/run` of commit c5a9d5f (CI-4) took 105 minutes on 8 cores and 560 CPU-minutes, three quarters
+of it in the six conversions. It is bounded by the slow_cold conversions, which start after the typ ones, and the
+faults took 4 minutes after them. This misses the 30-minute aim of CI by about three times, and on a 2-core machine
+it would exceed CI's 120 minutes. A conversion costs about 370 timepoints a decision (CI-2, 432,000 to 518,000 timepoints a conversion) against the target of 85,
+because the tight trtol that keeps the kit's sg13_hv model out of its NaN is what spends them.
 
 ## Logic and its flow
 
@@ -136,7 +150,7 @@ each with a 5 % derate on the flow's own OpenRCX parasitics.
 SDO and DTR are timed against the next rising SCLK edge with 20 ns of host setup. The registered Gray copy is bounded
 to one measuring period on its way into the reference domain. Paths from the oscillators to SCLK are false, because
 DONE and the held result stop changing before DTR rises, and paths from START and RST_N to the other clocks are false,
-because they change only while both oscillators idle. In sim-2 the block has 852 cells and routes with no violation.
+because they change only while both oscillators idle. In sim-3 the block has 852 cells and routes with no violation.
 
 ## Commands
 
@@ -155,7 +169,9 @@ The tests (pytest on the measurement package, then `signoff run signoff/trevik.t
 `.ci/run` installs the Python packages, checks that the tools are there, builds the netlists, symbols and logic from
 source, runs `make test` and prints `signoff/pending`. Outside CI, `make crossings` runs the block benches at the
 crossings of process, supply and temperature, and `make layout` draws and checks the capacitor array. `make logic`,
-`make flow` and `make rules` run the logic bench, the logic flow and the own layout rule counts alone.
+`make flow` and `make rules` run the logic bench, the logic flow and the own layout rule counts alone. `make model`
+runs the model bench at typical and `make trim` the trim of 20 mismatch samples. `doc/rows.py` writes the table of
+rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 
 ## Layout of the repository
 
@@ -166,35 +182,25 @@ crossings of process, supply and temperature, and `make layout` draws and checks
 | `rtl/` | trevik_ctrl, the conversion control |
 | `model/` | the real-number model of the two oscillators |
 | `flow/` | the OpenROAD flow settings, constraints and timing script of trevik_ctrl |
-| `benches/` | ngspice decks, their Python post scripts, the d_cosim wrapper of the logic and the crossings configuration |
+| `benches/` | ngspice decks, their Python post scripts, the model and trim benches, the d_cosim wrapper of the logic and the crossings configuration |
 | `measure/` | the measurement package used by the post scripts |
 | `layout/` | Magic scripts of the core layout (the capacitor array so far), its LVS netlist and the own rule counts |
 | `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here, `tests/faults/` the planted faults) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
-| `doc/` | design review, design failures, crossings and layout notes |
+| `doc/` | datasheet, design review, design failures, model, crossings and layout notes, and the datasheet's plots |
 
-## Ports
+## Ports and timing
 
-| Port | Direction | Domain | Function |
-|---|---|---|---|
-| VDDA | supply | | 3.0 to 3.6 V |
-| VDDD | supply | | 1.2 V, 1.08 to 1.32 V |
-| VSS | ground | | one ground for both supplies and the substrate |
-| CRH | analog | VDDA | humidity sensor to VSS |
-| RST_N | in | VDDD | asynchronous reset, active low |
-| START | in | VDDD | high clears the result and precharges both capacitors; the falling edge releases both oscillators |
-| MODE | in | VDDD | 0 temperature, 1 humidity, captured when START falls |
-| LONG | in | VDDD | 0 for 2^8 reference cycles, 1 for 2^16, captured when START falls |
-| SCLK | in | VDDD | serial clock from the host; the first rising edge after DTR loads the result |
-| SDO | out | VDDD | result, MSB first, 9 or 17 bits, valid after each rising SCLK edge |
-| DTR | out | VDDD | high when the result is ready, low after the last bit |
+The ports, operating conditions, conversion timing, the one-point trim with a worked example and the noise estimate
+are in the Trevik datasheet, in `doc/`.
 
 ## Notes
 
 - Every figure above comes from the schematics with estimated wire loads. The drawn capacitor array carries about
   398 fF of wiring on each of cref and ct, against the 40 fF estimate of the schematic core (Layout).
-- supply and idd ramp VDDA from 0 V and release the oscillators at 100 us, because the idle circuit's own operating
-  point is not robust (design review R14). The conversions reach theirs by dynamic gmin.
+- The idle circuit reaches its DC operating point by dynamic gmin stepping alone, at every corner in both modes
+  (idle_op, design review R14). supply and idd still ramp VDDA from 0 V and release the oscillators at 100 us, as
+  they did while that operating point failed.
 - The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
   the cell.
 - The pulling bench trims C_RH on runs of oscillator B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless
