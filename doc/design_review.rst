@@ -120,10 +120,14 @@ README's results.
      - Under Gear-2 every stop was inside a generator, and pbias moved 1.5 to 3 mV at each decision.
      - high
      - Keep the generators out of the core's switching, then find the loosest robust tolerances.
-     - conv_temp and conv_hum at every corner; each solver trial in Design failures.
+     - conv_temp and conv_hum at every corner; each solver trial in Design failures; the bias_kick bench (own row
+       ``bias_kick_shift``).
      - The stop is not caused by the generators. One oscillator on ideal bias and thresholds stops too, because
        the non-RF sg13_hv card keeps its substrate network on (Design failures, whole circuit). trtol 0.03 carries a
-       conversion through. The local bias is not built
+       conversion through. The local bias is not built, since the generators stay quiet at a decision: with A
+       converting and B idle, pbias moves 1.09 to 1.46 mV peak to peak across a decision, and B's current,
+       averaged over each cycle of A, moves 2.1 to 2.6 ppm from its idle value, against the 50 ppm of the pulling
+       stretch goal (bias_kick through ``signoff sim`` at typ, slow_cold and fast_hot, schematic)
    * - R14
      - The whole circuit has no DC operating point in its idle state, and pulling fails its operating point after
        the first reset.

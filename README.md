@@ -111,6 +111,7 @@ elapsed time, measured in sim-3 with up to eight runs at once on 8 cores.
 | supply | 3 | 11.5 to 14.0 min (two 1.14 ms runs) | 60 |
 | idd | 1 | 4.3 min (two 0.54 ms runs) | 30 |
 | abort | 1 (slow_cold) | 2.8 min | 10 |
+| bias_kick | 3 | 1.6 min at typ, 2.5 min at slow_cold, 1.7 min at fast_hot (two 160 us runs, scratch runs) | 8 |
 | trim | 20 samples | 20 to 30 s a sample | 5 |
 | trim_corner | 2 | about 20 s | 5 |
 | gen_temp, startup, buf_stb, levels, noise, idle_op | 3 each | 1 to 10 s | 5 to 10 |
