@@ -3,12 +3,12 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure.data import figure, largest, read_columns
+from measure.data import direct_operating_points, figure, largest, read_columns
 from measure.edges import crossings, mean_over
 
-RELEASE = 100e-6
+RELEASE = 1e-6
 CYCLES = 4
-IDLE = (80e-6, 98e-6)  # run low, after start-up and precharge
+IDLE = (0, RELEASE)  # run low, at the idle operating point
 
 
 def currents(path, vddd):
@@ -24,6 +24,7 @@ def currents(path, vddd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
+    direct_operating_points(folder / "run.log")
     running, idle = {}, {}
     for mode in ("temp", "hum"):
         running[mode], idle[mode] = (1e6 * current for current in currents(folder / f"idd_{mode}.dat", vddd))

@@ -2,12 +2,12 @@ idd: analog supply current of the whole circuit while converting, in each mode
 .include $ROOT/spice/trevik.spice
 
 * SUPPLIES
-* VDDA rises from 0 V in 10 us, so the run needs no operating point of the idle circuit.
-vdda vdda 0 pwl(0 0 10u {vdd})
+vdda vdda 0 dc {vdd}
 vddd vddd 0 dc {vddd}
 
 * CONTROL PINS
-vrun run_src 0 pwl(0 0 100u 0 100.005u {vddd})
+* run is low at the operating point, as with START high, and rises at 1 us
+vrun run_src 0 pwl(0 0 1u 0 1.005u {vddd})
 rrun run_src run 1k
 * humidity selects the mode for the second run
 .param humidity=0
@@ -27,12 +27,29 @@ clb osc_b 0 5f
 .control
 set num_threads=1
 save v(osc_a) i(vdda)
-tran 200n 540u
-wrdata idd_temp.dat v(osc_a) i(vdda)
+
+* the post fails the bench if the log shows ngspice's transient fallback for an operating point
+
+* TEMPERATURE MODE
+tran 200n 441u
+if length(time) > 1
+  wrdata idd_temp.dat v(osc_a) i(vdda)
+else
+  echo Error: no operating point in temperature mode
+  quit 1
+end
+destroy all
+
+* HUMIDITY MODE
 alterparam humidity=1
 reset
-tran 200n 540u
-wrdata idd_hum.dat v(osc_a) i(vdda)
+tran 200n 441u
+if length(time) > 1
+  wrdata idd_hum.dat v(osc_a) i(vdda)
+else
+  echo Error: no operating point in humidity mode
+  quit 1
+end
 rusage totalcputime
 .endc
 .end

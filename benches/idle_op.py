@@ -3,7 +3,7 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure.data import figure, printed_values
+from measure.data import direct_operating_points, figure, printed_values
 
 # each mode prints the capacitors on its own V_L buffers, the unselected one included
 HOLDS = {"temp": ("hold_a", "hold_b", "hold_crh"), "hum": ("hold_a", "hold_b", "hold_ct")}
@@ -11,6 +11,7 @@ HOLDS = {"temp": ("hold_a", "hold_b", "hold_crh"), "hum": ("hold_a", "hold_b", "
 
 def main():
     record = Path(os.environ["SIGNOFF_DIR"]) / "run.log"
+    direct_operating_points(record)
     names = [f"{name}_{mode}_{unit}" for mode in HOLDS for name, unit in (("idle", "ua"), ("window", "v"))]
     names += [f"{hold}_{mode}_mv" for mode, holds in HOLDS.items() for hold in holds]
     values = printed_values(record, names)

@@ -3,11 +3,11 @@ import sys
 from pathlib import Path
 
 from measure import MeasureError
-from measure.data import figure, read_columns
+from measure.data import direct_operating_points, figure, read_columns
 from measure.edges import crossings, edge_ratio
 
 CYCLES = 16
-RELEASE = 100e-6
+RELEASE = 20e-6
 
 
 def ratio(path, vddd):
@@ -21,6 +21,7 @@ def ratio(path, vddd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
+    direct_operating_points(folder / "run.log")
     low, high = ratio(folder / "supply_30.dat", vddd), ratio(folder / "supply_36.dat", vddd)
     print(figure("ratio_30", low))
     print(figure("ratio_36", high))

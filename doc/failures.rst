@@ -269,6 +269,14 @@ Operating point of the idle circuit at fast_hot
    point and the generators come up through their start-up, as they do on the chip. The idle circuit's own
    operating point is still not robust (design review R14).
 
+   Once the unselected capacitor was held at its V_L, the idle point converged by dynamic gmin stepping at every
+   corner in both modes (idle_op), and supply and idd went back to starting from it. At VDDA 3.0 V and 37 C
+   (supply at typ) gmin and source stepping still failed, and only the transient fallback converged. A nodeset
+   of pbias alone led to a false point with pbias above VDDA, and nodesets of the generator nodes or more gmin and
+   source steps failed too. supply now finds the point at the corner's own VDDA, where it converges, and moves VDDA
+   to the test voltage in 5 us before release. Each post script of a bench that starts from the idle point fails
+   if its log shows the transient fallback.
+
 Operating point of the pulling bench
    The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first
    reset (alterparam and reset before the run of oscillator A alone) at every corner, in gmin and source stepping

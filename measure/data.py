@@ -74,3 +74,13 @@ def largest(values, magnitude=False):
     if not all(map(math.isfinite, values.values())):
         raise MeasureError("a figure is not finite")
     return max(values.values(), key=key)
+
+
+def direct_operating_points(path):
+    """Fail unless every operating point in an ngspice log was found without the transient fallback."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    record = path.read_text(errors="replace")
+    if "Transient op started" in record:
+        raise MeasureError(f"{path.name}: an operating point needed ngspice's transient fallback")

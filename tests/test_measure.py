@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure import MeasureError
-from measure.data import figure, largest, printed_values, read_columns
+from measure.data import direct_operating_points, figure, largest, printed_values, read_columns
 from measure.edges import count_between, crossings, edge_ratio, mean_over
 from measure.linearity import endpoint_nonlinearity, sensitivity_pct
 from measure.pulling import pulling_ppm
@@ -273,3 +273,18 @@ def test_a_missing_twice_printed_or_garbled_value_fails(tmp_path, text):
 def test_a_missing_log_fails(tmp_path):
     with pytest.raises(MeasureError):
         printed_values(tmp_path / "run.log", ["c_ref"])
+
+
+# OPERATING POINTS
+def test_operating_point_by_gmin_stepping_passes():
+    direct_operating_points(CASES / "oplog" / "gmin.log")
+
+
+def test_operating_point_by_transient_fallback_fails():
+    with pytest.raises(MeasureError, match="transient fallback"):
+        direct_operating_points(CASES / "oplog" / "fallback.log")
+
+
+def test_operating_point_log_missing_fails(tmp_path):
+    with pytest.raises(MeasureError, match="no such file"):
+        direct_operating_points(tmp_path / "run.log")
