@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 
 from measure import MeasureError
-from measure.data import figure, read_columns
+from measure.data import direct_operating_points, figure, read_columns
 from measure.edges import crossings, mean_over
 
 RELEASE = 2e-6
@@ -49,6 +49,7 @@ def kicks(path, mode, vddd):
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     vddd = float(os.environ["SIGNOFF_VDDD"])
+    direct_operating_points(folder / "run.log")
     results = {mode: kicks(folder / f"bias_kick_{mode}.dat", mode, vddd) for mode in IDLE_CURRENT}
     for mode, (swing, shift) in results.items():
         print(figure(f"pbias_{mode}_mv", swing))
