@@ -137,9 +137,9 @@ README's results.
        ``idle_op_hold`` and ``idle_op_window``), and pulling, supply and idd at every corner.
      - Since the unselected capacitor is held at V_L (R24), the idle circuit reaches its operating point by dynamic
        gmin stepping alone at every corner in both modes, with every capacitor within 0.1 uV of its V_L buffer and
-       a ladder window of 0.70 to 0.91 V (idle_op through ``signoff sim``, sim-3). supply and idd now start from
-       it and fail on ngspice's transient fallback (signoff sim at typ, supply 0.00011 % and idd 20.7 uA, schematic).
-       supply finds the point at the corner's own VDDA and moves to 3.0 V or 3.6 V before release
+       a ladder window of 0.70 to 0.91 V (idle_op through ``signoff sim``, sim-3). idd now starts from it and fails
+       on ngspice's transient fallback (signoff sim at typ, 20.7 uA, schematic). supply runs at 37 C, where the
+       point needs the fallback at ff from 3.0 to 3.6 V and at tt for 3.0 V, so it still ramps VDDA from 0 V
    * - R15
      - Six conversions at the Gear-2 pace do not fit CI.
      - high

@@ -270,12 +270,12 @@ Operating point of the idle circuit at fast_hot
    operating point is still not robust (design review R14).
 
    Once the unselected capacitor was held at its V_L, the idle point converged by dynamic gmin stepping at every
-   corner in both modes (idle_op), and supply and idd went back to starting from it. At VDDA 3.0 V and 37 C
-   (supply at typ) gmin and source stepping still failed, and only the transient fallback converged. A nodeset
-   of pbias alone led to a false point with pbias above VDDA, and nodesets of the generator nodes or more gmin and
-   source steps failed too. supply now finds the point at the corner's own VDDA, where it converges, and moves VDDA
-   to the test voltage in 5 us before release. Each post script of a bench that starts from the idle point fails
-   if its log shows the transient fallback.
+   corner in both modes (idle_op), and idd went back to starting from it. supply runs at 37 C, and there gmin and
+   source stepping still fail at tt for VDDA 3.0 V and at ff for 3.0, 3.3 and 3.6 V, while ss converges at all three
+   (single operating points, scratch runs). At tt and 3.0 V a nodeset of pbias alone led to a false point with pbias
+   above VDDA, and nodesets of the generator nodes or 50 gmin and source steps failed too. supply therefore still
+   ramps VDDA from 0 V, and the cause at ff is open. Each post script of a bench that starts from the idle point
+   fails if its log shows the transient fallback.
 
 Operating point of the pulling bench
    The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first

@@ -108,7 +108,7 @@ elapsed time, measured in sim-3 with up to eight runs at once on 8 cores.
 |---|---|---|---|
 | conv_temp, conv_hum | 6 | 64 and 66 min at typ, 81 and 88 min at slow_cold, 69 and 63 min at fast_hot (temperature mode first), and 2.5 to 5.5 min of block runs in the post for the model's code | 120 |
 | model | 3 | 10.6 min at typ, 16.8 min at slow_cold, 11.3 min at fast_hot (two 16-cycle transistor runs of 4 to 6 min each, 34,000 to 38,000 timepoints) | 40 |
-| supply | 3 | 10.1 min at typ (two 1.06 ms runs from the idle operating point, scratch run); 11.5 to 14.0 min in sim-3 with the earlier 1.14 ms runs from a VDDA ramp | 60 |
+| supply | 3 | 11.5 to 14.0 min (two 1.14 ms runs) | 60 |
 | idd | 1 | 4.0 min (two 0.44 ms runs from the idle operating point, scratch run) | 30 |
 | abort | 1 (slow_cold) | 2.8 min | 10 |
 | bias_kick | 3 | 1.6 min at typ, 2.5 min at slow_cold, 1.7 min at fast_hot (two 160 us runs, scratch runs) | 8 |
@@ -200,9 +200,9 @@ are in the Trevik datasheet, in `doc/`.
 - Every figure above comes from the schematics with estimated wire loads. The drawn capacitor array carries about
   398 fF of wiring on each of cref and ct, against the 40 fF estimate of the schematic core (Layout).
 - The idle circuit reaches its DC operating point by dynamic gmin stepping alone, at every corner in both modes
-  (idle_op, design review R14). supply and idd start from it, and their post scripts fail the bench if the log
-  shows ngspice's transient fallback. supply finds it at the corner's own VDDA and moves VDDA to 3.0 V or 3.6 V
-  in 5 us before release, because at 3.0 V and 37 C the point itself needs that fallback.
+  (idle_op, design review R14). idd starts from it, and its post script fails the bench if the log shows
+  ngspice's transient fallback. supply runs at 37 C, where the point converges only through that fallback at ff
+  (3.0 to 3.6 V) and at tt for 3.0 V, so supply still ramps VDDA from 0 V and releases the oscillators at 100 us.
 - The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
   the cell.
 - The pulling bench trims C_RH on runs of oscillator B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless
