@@ -15,6 +15,11 @@ USAGE = "usage: rules.py LAYOUT.gds TOPCELL"
 TIE_DISTANCE = 20.0   # um, LU.b
 CIRCLE_POINTS = 64
 
+# N-WELL SPACING
+# Wells of one net closer than NW.b are drawn as one, so two separate wells are taken as two nets (NW.b1). Neither
+# Magic nor the kit's deck checks it, because the deck joins each PMOS's source and drain through its active area.
+WELL_SPACE = 1.8      # um, NW.b1
+
 # WIDE-LINE SPACING
 # (layer, width above, parallel run above, least space), in um
 WIDE_RULES = [("Metal1", 0.3, 1.0, 0.22), ("Metal1", 10.0, 10.0, 0.6)]
@@ -70,6 +75,12 @@ def tie_distance_misses(layout, cell):
     return uncovered.count()
 
 
+def well_space_misses(layout, cell):
+    """Pairs of separate N-wells closer than the space between wells of different nets."""
+    nwell = shapes(layout, cell, NWELL)
+    return nwell.isolated_check(int(round(WELL_SPACE / layout.dbu))).count()
+
+
 def wide_space_misses(layout, cell, name, width, run, space):
     """Spacings under the rule's least space with a line wider than width beside it, over a run longer than run."""
     metal = shapes(layout, cell, METALS[name])
@@ -92,6 +103,7 @@ def main(argv):
         raise RuleError(USAGE)
     layout, cell = load(argv[1], argv[2])
     print(f"lu_b_violations = {tie_distance_misses(layout, cell)}")
+    print(f"nw_b1_violations = {well_space_misses(layout, cell)}")
     total = 0
     for name, width, run, space in WIDE_RULES:
         count = wide_space_misses(layout, cell, name, width, run, space)

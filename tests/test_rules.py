@@ -82,3 +82,11 @@ def test_a_garbled_layout_fails(tmp_path):
 def test_a_missing_top_cell_fails(tmp_path):
     result = rules(draw("tie_near.txt", tmp_path), "other")
     assert result.returncode != 0 and "no cell other" in result.stderr
+
+
+def test_wells_closer_than_nw_b1_are_found(tmp_path):
+    assert figures("wells_close.txt", tmp_path)["nw_b1_violations"] == 1
+
+
+def test_wells_at_nw_b1_pass(tmp_path):
+    assert figures("wells_apart.txt", tmp_path)["nw_b1_violations"] == 0
