@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SYMBOLS := $(CELLS:%=build/symbols/%.sym)
 PYTHON ?= python3
 
-.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout logic flow rules clean
+.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout layout-leaves logic flow rules clean
 .DELETE_ON_ERROR:
 
 all: cells rtl $(SYMBOLS)
@@ -98,6 +98,28 @@ rules: build/layout/cap_array.gds
 
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAGIC) layout/cap_array.tcl </dev/null
+
+# Leaf cells of the core from the kit's device generators, each checked flat with Magic's
+# full DRC and compared with its schematic in netgen
+LEAVES := cmp
+LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
+
+$(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl
+	@mkdir -p build/layout
+	$(MAGIC) layout/$*.tcl </dev/null > build/layout/$*.log 2>&1
+
+layout-leaves: cells $(LEAF_GDS)
+	@for leaf in $(LEAVES); do \
+	  rm -f build/layout/$${leaf}_check.log build/layout/$${leaf}_lvs.spice build/layout/$${leaf}_lvs.out; \
+	  LEAF=$$leaf $(MAGIC) layout/leaf_check.tcl </dev/null > build/layout/$${leaf}_check.log 2>&1 || exit 1; \
+	  grep '^drc_errors = ' build/layout/$${leaf}_check.log | sed "s/^/$$leaf: /" | grep . || { echo "$$leaf: no DRC count"; exit 1; }; \
+	  grep -q '^drc_errors = 0$$' build/layout/$${leaf}_check.log || { echo "$$leaf: DRC errors, see build/layout/$${leaf}_check.log"; exit 1; }; \
+	  netgen -batch lvs "build/layout/$${leaf}_lvs.spice $${leaf}_flat" "build/cells/$$leaf.spice $$leaf" \
+	    $(NETGEN_SETUP) build/layout/$${leaf}_lvs.out > build/layout/$${leaf}_netgen.log 2>&1 || exit 1; \
+	  grep -q "Circuits match uniquely" build/layout/$${leaf}_lvs.out || { echo "$$leaf: LVS mismatch, see build/layout/$${leaf}_lvs.out"; exit 1; }; \
+	  ! grep -q "Property errors" build/layout/$${leaf}_lvs.out || { echo "$$leaf: LVS property errors"; exit 1; }; \
+	  echo "$$leaf: circuits match uniquely"; \
+	done
 
 build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py
 	klayout -zz -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/cap_array_png.py
