@@ -99,8 +99,8 @@ rules: build/layout/cap_array.gds
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAGIC) layout/cap_array.tcl </dev/null
 
-# Leaf cells of the core from the kit's device generators, each checked flat with Magic's
-# full DRC and compared with its schematic in netgen
+# Leaf cells of the core from the kit's device generators, each checked with Magic's full
+# DRC, compared with its schematic in netgen and checked again as GDS with the kit's deck
 LEAVES := cmp sr_latch
 LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
 
@@ -119,6 +119,11 @@ layout-leaves: cells $(LEAF_GDS)
 	  grep -q "Circuits match uniquely" build/layout/$${leaf}_lvs.out || { echo "$$leaf: LVS mismatch, see build/layout/$${leaf}_lvs.out"; exit 1; }; \
 	  ! grep -q "Property errors" build/layout/$${leaf}_lvs.out || { echo "$$leaf: LVS property errors"; exit 1; }; \
 	  echo "$$leaf: circuits match uniquely"; \
+	  rm -rf build/layout/drc_$$leaf; \
+	  $(PYTHON_EXE) $(KIT_DRC) --path=build/layout/$$leaf.gds --topcell=$$leaf --run_dir=build/layout/drc_$$leaf \
+	    --mp=1 --density_thr=1 --no_density > build/layout/$${leaf}_klayout.log 2>&1 || { echo "$$leaf: KLayout DRC failed"; exit 1; }; \
+	  grep -q "DRC Check Passed" build/layout/$${leaf}_klayout.log || { echo "$$leaf: KLayout DRC errors, see build/layout/$${leaf}_klayout.log"; exit 1; }; \
+	  echo "$$leaf: kit KLayout DRC clean"; \
 	done
 
 build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py

@@ -1,7 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-set out $root/build/layout
-file mkdir $out
+
+# Drawn afresh in a folder of its own, so no earlier database is loaded
+file delete -force $root/build/layout/cmp
+file mkdir $root/build/layout/cmp
+cd $root/build/layout/cmp
 drc off
 load cmp
 
@@ -97,5 +100,6 @@ foreach {name port} {M2 inp M3 inn} {
     pin $port metal2 [expr {$x - 0.1}] [expr {$t(run) + 0.1}] [expr {$x + 0.1}] [expr {$t(run) + 0.5}]
 }
 
-gds write $out/cmp.gds
+gds write ../cmp.gds
+writeall force
 quit -noprompt

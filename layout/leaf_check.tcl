@@ -1,6 +1,11 @@
-cd [file dirname [file dirname [file normalize [info script]]]]/build/layout
 set leaf $env(LEAF)
-gds read $leaf.gds
+cd [file dirname [file dirname [file normalize [info script]]]]/build/layout/$leaf
+# Checked on the drawn database. Read back from GDS, the kit's own cap_cmim fails MIM.e all
+# round its plate, because TopMetal1 comes back as plain metal and not as the MIM contact.
+if {![file exists $leaf.mag]} {
+    puts "no database $leaf.mag"
+    exit 1
+}
 load $leaf
 
 # DRC
@@ -24,5 +29,5 @@ extract do local
 extract all
 ext2spice lvs
 ext2spice subcircuit top on
-ext2spice -o ${leaf}_lvs.spice
+ext2spice -o ../${leaf}_lvs.spice
 quit -noprompt

@@ -1,7 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-set out $root/build/layout
-file mkdir $out
+
+# Drawn afresh in a folder of its own, so no earlier database is loaded
+file delete -force $root/build/layout/sr_latch
+file mkdir $root/build/layout/sr_latch
+cd $root/build/layout/sr_latch
 drc off
 load sr_latch
 
@@ -73,5 +76,6 @@ foreach {name x} [list run -1.2 s -1.8 q [expr {$right + 0.6}] qb [expr {$right 
     pin $name metal2 [expr {$x - 0.1}] [expr {$a(stack1) + 0.25}] [expr {$x + 0.1}] [expr {$a(stack1) + 0.45}]
 }
 
-gds write $out/sr_latch.gds
+gds write ../sr_latch.gds
+writeall force
 quit -noprompt
