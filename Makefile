@@ -101,7 +101,7 @@ build/layout/cap_array.gds: layout/cap_array.tcl
 
 # Leaf cells of the core from the kit's device generators, each checked with Magic's full
 # DRC, compared with its schematic in netgen and checked again as GDS with the kit's deck
-LEAVES := cmp sr_latch
+LEAVES := cmp sr_latch thr_buf
 LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
 
 $(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl
