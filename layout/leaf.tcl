@@ -28,6 +28,24 @@ proc device {name type w l nf x y side} {
         pitch $pitch nf $nf w $w sign [expr {$top ? 1 : -1}]]
 }
 
+# Thin-oxide devices take the same ring spacings. Their gate contact is moved out to
+# gate_to_polycont 0.33 so its Metal2 clears the drain and source vias by 0.21 um (M2.b),
+# which makes the ring 0.11 um taller. The centre and width kept for diffusion and gate are
+# shifted by that amount so both land on this generator's contacts.
+proc lv_device {name type w l nf x y side} {
+    global devices
+    box values [um $x] [um $y] [um $x] [um $y]
+    set top [expr {$side eq "n"}]
+    set sign [expr {$top ? 1 : -1}]
+    magic::gencell sg13g2::sg13_lv_$type $name w $w l $l nf $nf guard 1 topc $top botc [expr {!$top}] \
+        diff_tap_space 0.43 diff_gate_space 0.25 gate_to_polycont 0.33
+    set pitch [expr {$l + 0.38}]
+    set half_width [expr {$nf * $pitch / 2 + 0.73}]
+    set half_height [expr {$w / 2.0 + 0.73}]
+    set devices($name) [dict create x [expr {$x + $half_width}] y [expr {$y + $half_height - $sign * 0.055}] \
+        pitch $pitch nf $nf w [expr {$w + 0.22}] sign $sign]
+}
+
 # Centre of the k-th drain or source strip, counted from the left
 proc diffusion {name k} {
     global devices
