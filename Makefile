@@ -101,7 +101,7 @@ build/layout/cap_array.gds: layout/cap_array.tcl
 
 # Leaf cells of the core from the kit's device generators, each checked flat with Magic's
 # full DRC and compared with its schematic in netgen
-LEAVES := cmp sr_latch osc_drive ls_down ls_up
+LEAVES := cmp sr_latch osc_drive ls_down ls_up mode_sw
 LEAF_GDS := $(LEAVES:%=build/layout/%.gds)
 
 $(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl
