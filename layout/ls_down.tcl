@@ -1,7 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-set out $root/build/layout
-file mkdir $out
+
+# Drawn afresh in a folder of its own, so no earlier database is loaded
+file delete -force $root/build/layout/ls_down
+file mkdir $root/build/layout/ls_down
+cd $root/build/layout/ls_down
 drc off
 load ls_down
 
@@ -55,5 +58,6 @@ pin vss metal1 [expr {$right - 1}] -0.08 $right 0.5
 pin in metal2 -0.7 [expr {$a(mid) + 0.25}] -0.5 [expr {$a(mid) + 0.45}]
 pin out metal1 4.33 [expr {$a(out) - 0.18}] 4.73 [expr {$a(out) + 0.18}]
 
-gds write $out/ls_down.gds
+gds write ../ls_down.gds
+writeall force
 quit -noprompt

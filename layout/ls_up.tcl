@@ -1,7 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-set out $root/build/layout
-file mkdir $out
+
+# Drawn afresh in a folder of its own, so no earlier database is loaded
+file delete -force $root/build/layout/ls_up
+file mkdir $root/build/layout/ls_up
+cd $root/build/layout/ls_up
 drc off
 load ls_up
 
@@ -70,5 +73,6 @@ pin vss metal1 [expr {$right - 1}] -0.08 $right 0.5
 pin in metal2 -0.7 [expr {$a(inb) + 0.25}] -0.5 [expr {$a(inb) + 0.45}]
 pin out metal1 18.4 [expr {$a(out) - 0.18}] 18.8 [expr {$a(out) + 0.18}]
 
-gds write $out/ls_up.gds
+gds write ../ls_up.gds
+writeall force
 quit -noprompt

@@ -1,7 +1,10 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-set out $root/build/layout
-file mkdir $out
+
+# Drawn afresh in a folder of its own, so no earlier database is loaded
+file delete -force $root/build/layout/osc_drive
+file mkdir $root/build/layout/osc_drive
+cd $root/build/layout/osc_drive
 drc off
 load osc_drive
 
@@ -104,5 +107,6 @@ foreach {name x} [list iin 21.18 run [gap 1] q [gap 4] qb [gap 7]] {
     pin $name metal2 [expr {$x - 0.1}] [expr {$a(stack1) + 0.25}] [expr {$x + 0.1}] [expr {$a(stack1) + 0.45}]
 }
 
-gds write $out/osc_drive.gds
+gds write ../osc_drive.gds
+writeall force
 quit -noprompt
