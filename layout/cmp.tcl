@@ -18,28 +18,28 @@ array set t {pbias 13.0 second 13.7 run 14.4}
 array set b {mirror -3.2 first -3.9 second -4.6 run -5.3}
 set vss_via 0.3
 set vdda_via [expr {$pmos_row - 0.3}]
-set right 24.34
+set right 25.28
 
 # PMOS ROW
-# The input pair has its bulk on tail, so it sits in a well of its own, 2.4 um from the
-# supply well for NW.b.
+# The input pair has its bulk on tail, so it sits in a well of its own, 1.8 um from the
+# vdda well for NW.b1.
 device M2 pmos 4 1 1 0 $pmos_row n
 device M3 pmos 4 1 1 3.84 $pmos_row n
-device M1 pmos 4 2 1 9.08 $pmos_row n
-device M7 pmos 4 2 1 13.92 $pmos_row n
-device M8 pmos 1 0.45 1 18.76 $pmos_row n
-device M11 pmos 1 0.45 1 22.05 $pmos_row n
+device M1 pmos 4 2 1 10.02 $pmos_row n
+device M7 pmos 4 2 1 14.86 $pmos_row n
+device M8 pmos 1 0.45 1 19.70 $pmos_row n
+device M11 pmos 1 0.45 1 22.99 $pmos_row n
 rect nwell -0.77 [expr {$pmos_row - 0.77}] 7.45 [expr {$pmos_top + 0.77}]
-rect nwell 8.31 [expr {$pmos_row - 0.77}] [expr {$right + 0.77}] [expr {$pmos_top + 0.77}]
+rect nwell 9.25 [expr {$pmos_row - 0.77}] [expr {$right + 0.77}] [expr {$pmos_top + 0.77}]
 rect metal1 0 [expr {$a(tail) - 0.18}] 6.68 [expr {$pmos_row + 0.08}]
-rect metal1 9.08 [expr {$pmos_row - 0.5}] $right [expr {$pmos_row + 0.08}]
+rect metal1 10.02 [expr {$pmos_row - 0.5}] $right [expr {$pmos_row + 0.08}]
 
 # NMOS ROW
 device M4 nmos 1 1 1 0 -2.35 s
 device M5 nmos 1 1 1 3.84 -2.35 s
-device M6 nmos 1 1 2 7.68 -2.35 s
-device M9 nmos 0.5 0.45 1 18.76 -1.85 s
-device M10 nmos 0.5 0.45 1 22.05 -1.85 s
+device M6 nmos 1 1 2 8.62 -2.35 s
+device M9 nmos 0.5 0.45 1 19.70 -1.85 s
+device M10 nmos 0.5 0.45 1 22.99 -1.85 s
 rect metal1 0 -0.08 $right 0.5
 
 # SUPPLIES
@@ -84,16 +84,16 @@ drop [gate M10 0] $b(run)
 # RISERS
 riser -0.5 $a(mirror) $b(mirror)
 riser 7.18 $a(first) $b(first)
-riser 18.26 $t(second) $a(second) $b(second)
-riser 24.84 $t(run) $b(run)
+riser 19.20 $t(second) $a(second) $b(second)
+riser 25.78 $t(run) $b(run)
 tracks
 
 # PINS
-pin vdda metal1 9.08 [expr {$pmos_row - 0.5}] 10.08 [expr {$pmos_row + 0.08}]
+pin vdda metal1 10.02 [expr {$pmos_row - 0.5}] 11.02 [expr {$pmos_row + 0.08}]
 pin vss metal1 [expr {$right - 1}] -0.08 $right 0.5
-pin pbias metal1 12 [expr {$t(pbias) - 0.18}] 13 [expr {$t(pbias) + 0.18}]
-pin out metal1 20.5 [expr {$a(out) - 0.18}] 21.5 [expr {$a(out) + 0.18}]
-pin run metal2 24.74 $a(tail) 24.94 [expr {$a(tail) + 0.4}]
+pin pbias metal1 12.94 [expr {$t(pbias) - 0.18}] 13.94 [expr {$t(pbias) + 0.18}]
+pin out metal1 21.44 [expr {$a(out) - 0.18}] 22.44 [expr {$a(out) + 0.18}]
+pin run metal2 25.68 $a(tail) 25.88 [expr {$a(tail) + 0.4}]
 foreach {name port} {M2 inp M3 inn} {
     lassign [gate $name 0] x y
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$t(run) + 0.5}]

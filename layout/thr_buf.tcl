@@ -28,13 +28,13 @@ set vss_via 0.3
 set vdda_via [expr {$pmos_row - 0.3}]
 
 # PMOS ROW
-# The pair has its bulk on tail, in a well of its own 2.4 um from the supply well (NW.b).
+# The pair has its bulk on tail, in a well of its own 1.8 um from the vdda well (NW.b1).
 device M2 pmos 10 1 1 0 $pmos_row n
 device M3 pmos 10 1 1 3.84 $pmos_row n
-device M1 pmos 3 2 1 9.08 $pmos_row n
+device M1 pmos 3 2 1 10.02 $pmos_row n
 rect nwell -0.77 [expr {$pmos_row - 0.77}] 7.45 [expr {$pmos_top + 0.77}]
 rect metal1 0 [expr {$a(tail) - 0.18}] 6.68 [expr {$pmos_row + 0.08}]
-rect metal1 9.08 [expr {$pmos_row - 0.5}] 12.92 [expr {$pmos_row + 0.08}]
+rect metal1 10.02 [expr {$pmos_row - 0.5}] 13.86 [expr {$pmos_row + 0.08}]
 
 # NMOS ROW
 device M4 nmos 1 4 1 0 -2.35 s            ;# mirror
@@ -89,13 +89,13 @@ drop [gate M5 0] $b(mirror)
 
 # RISERS
 riser -0.6 $a(mirror) $b(mirror)
-riser 13.52 $t(out) $a(out)
+riser 13.55 $t(out) $a(out)
 tracks
 
 # PINS
-pin vdda metal1 11.92 [expr {$pmos_row - 0.5}] 12.92 [expr {$pmos_row + 0.08}]
+pin vdda metal1 12.86 [expr {$pmos_row - 0.5}] 13.86 [expr {$pmos_row + 0.08}]
 pin vss metal1 0 -0.08 1 0.5
-pin out metal2 13.42 [expr {$a(tail) + 1.0}] 13.62 [expr {$a(tail) + 1.4}]
+pin out metal2 13.45 [expr {$a(tail) + 1.0}] 13.65 [expr {$a(tail) + 1.4}]
 foreach {name port} {M2 in M1 pbias} {
     lassign [gate $name 0] x y
     rect metal2 [expr {$x - 0.1}] $y [expr {$x + 0.1}] [expr {$t(out) + 0.5}]
