@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SYMBOLS := $(CELLS:%=build/symbols/%.sym)
 PYTHON ?= python3
 
-.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout layout-leaves logic flow rules clean
+.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout layout-leaves leaf-checks leaf-counts logic flow rules clean
 .DELETE_ON_ERROR:
 
 all: cells rtl $(SYMBOLS)
@@ -108,23 +108,24 @@ $(LEAF_GDS): build/layout/%.gds: layout/%.tcl layout/leaf.tcl
 	@mkdir -p build/layout
 	$(MAGIC) layout/$*.tcl </dev/null > build/layout/$*.log 2>&1
 
-layout-leaves: cells $(LEAF_GDS)
+# Each tool runs on every leaf, and layout/leaves.py reads their reports. A tool that fails to run stops the
+# target, while a DRC error or an LVS mismatch only shows in the counts.
+leaf-checks: cells $(LEAF_GDS)
 	@for leaf in $(LEAVES); do \
-	  rm -f build/layout/$${leaf}_check.log build/layout/$${leaf}_lvs.spice build/layout/$${leaf}_lvs.out; \
+	  rm -rf build/layout/$${leaf}_check.log build/layout/$${leaf}_lvs.spice build/layout/$${leaf}_lvs.out \
+	    build/layout/$${leaf}_klayout.log build/layout/drc_$$leaf; \
 	  LEAF=$$leaf $(MAGIC) layout/leaf_check.tcl </dev/null > build/layout/$${leaf}_check.log 2>&1 || exit 1; \
-	  grep '^drc_errors = ' build/layout/$${leaf}_check.log | sed "s/^/$$leaf: /" | grep . || { echo "$$leaf: no DRC count"; exit 1; }; \
-	  grep -q '^drc_errors = 0$$' build/layout/$${leaf}_check.log || { echo "$$leaf: DRC errors, see build/layout/$${leaf}_check.log"; exit 1; }; \
 	  netgen -batch lvs "build/layout/$${leaf}_lvs.spice $${leaf}_flat" "build/cells/$$leaf.spice $$leaf" \
 	    $(NETGEN_SETUP) build/layout/$${leaf}_lvs.out > build/layout/$${leaf}_netgen.log 2>&1 || exit 1; \
-	  grep -q "Circuits match uniquely" build/layout/$${leaf}_lvs.out || { echo "$$leaf: LVS mismatch, see build/layout/$${leaf}_lvs.out"; exit 1; }; \
-	  ! grep -q "Property errors" build/layout/$${leaf}_lvs.out || { echo "$$leaf: LVS property errors"; exit 1; }; \
-	  echo "$$leaf: circuits match uniquely"; \
-	  rm -rf build/layout/drc_$$leaf; \
 	  $(PYTHON_EXE) $(KIT_DRC) --path=build/layout/$$leaf.gds --topcell=$$leaf --run_dir=build/layout/drc_$$leaf \
-	    --mp=1 --density_thr=1 --no_density > build/layout/$${leaf}_klayout.log 2>&1 || { echo "$$leaf: KLayout DRC failed"; exit 1; }; \
-	  grep -q "DRC Check Passed" build/layout/$${leaf}_klayout.log || { echo "$$leaf: KLayout DRC errors, see build/layout/$${leaf}_klayout.log"; exit 1; }; \
-	  echo "$$leaf: kit KLayout DRC clean"; \
+	    --mp=1 --density_thr=1 --no_density > build/layout/$${leaf}_klayout.log 2>&1; \
 	done
+
+leaf-counts: leaf-checks
+	$(PYTHON) layout/leaves.py $(LEAVES)
+
+layout-leaves: leaf-checks
+	$(PYTHON) layout/leaves.py --strict $(LEAVES)
 
 build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py
 	klayout -zz -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/cap_array_png.py
