@@ -1,8 +1,8 @@
 Layout
 ======
 
-The core is drawn in Magic by Tcl scripts in ``layout/``. The first block drawn is the matched capacitor array of
-C_REF and C_T. The oscillators, buffers and mode switches around it are not drawn yet, so the core has no
+The core is drawn in Magic by Tcl scripts in ``layout/``. The matched capacitor array of C_REF and C_T and the seven
+leaf cells of the core are drawn and checked. The core itself is not assembled from them yet, so it has no
 configuration of kind analog and every bench still simulates the schematic core.
 
 Capacitor array
@@ -62,10 +62,67 @@ not move, but each oscillator runs about 1.3 % slower than the schematic core.
 Not done yet: the coupling over the rails is beyond Magic's model and was not estimated, and the antenna and fill
 checks were not run.
 
+Leaf cells
+----------
+
+Each leaf is drawn by ``layout/<cell>.tcl`` from the kit's Magic device generators at the schematic's sizes, with the
+place and wire procedures of ``layout/leaf.tcl``. Every device has its own guard ring: the NMOS rings are the
+substrate ties and the PMOS rings the well ties. Sources and drains drop to Metal1 tracks in a channel between the
+PMOS and NMOS rows, gates go to channels above and below, and Metal2 risers join the channels. Matched pairs stand
+side by side in the same orientation.
+
+- The generators leave 0.25 um from HV diffusion to the ring tap when the gate contact is on one side only, which
+  fails pSD.i1 and pSD.j1 (0.43 um). The scripts pass wider spacings, and the terminal offsets in ``leaf.tcl`` are
+  the generator's at those settings.
+- The input pairs of cmp and thr_buf have their bulk on tail, so they sit in an N-well of their own, 1.8 um from the
+  vdda well (NW.b1). The first drawing had 0.86 um there, which neither Magic nor the kit's deck flags, because the
+  deck joins each PMOS's source and drain through its active area and so sees both wells as one net. The own rule
+  count now checks it.
+- The level shifters use thin-oxide devices, through ``lv_device``, with the same wider spacings and the gate contact
+  moved out for M2.b. ls_up's thin-oxide inverter has its own vddd well, 1.8 um from the vdda well.
+- thr_buf's 20 x 20 um MIM capacitor is joined on TopMetal1. Magic flags MIM.e on any TopMetal1 joined to the plate,
+  even on the kit's bare cap_cmim read back from GDS, so Magic's DRC runs on the drawn database, and where the output
+  leaves the plate a short strip of its edge is drawn as MIM contact. The kit's deck, which passes the GDS, does not
+  check MIM.e.
+- ls_down has no device on vdda, but vdda is a port of its schematic, so it is a labelled Metal1 rail across the cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Leaf
+     - Size (um)
+     - Devices in LVS
+   * - thr_buf
+     - 39.50 x 22.10
+     - 6, with the MIM capacitor
+   * - cmp
+     - 26.82 x 20.40
+     - 11
+   * - sr_latch
+     - 26.03 x 23.20
+     - 14
+   * - osc_drive
+     - 87.2 x 32.3
+     - 27
+   * - ls_down
+     - 6.8 x 15.8
+     - 4
+   * - ls_up
+     - 20.9 x 22.9
+     - 8
+   * - mode_sw
+     - 44.2 x 22.4
+     - 23
+
+The ``leaves`` bench (``make leaf-counts``) runs Magic's full DRC, the kit's KLayout deck without density, netgen
+against the leaf's schematic and the own rule counts on every leaf, and CI holds each count at zero (rows
+``leaf_drc``, ``leaf_lvs`` and ``leaf_rules``). Every count was 0 in its run through ``signoff sim`` (run folder
+leaves1). ``make layout-leaves`` fails on any count above zero.
+
 Own rule counts
 ---------------
 
-``layout/rules.py`` counts two of the kit's rules with KLayout's database, apart from the kit's deck, and the ``rules``
+``layout/rules.py`` counts three of the kit's rules with KLayout's database, apart from the kit's deck, and the ``rules``
 bench of ``signoff/trevik.toml`` runs it on the drawn array in CI:
 
 - LU.b. Every part of an N+ active area outside an N-well must lie within 20 um of a contacted P+ substrate tie. The
@@ -76,12 +133,16 @@ bench of ``signoff/trevik.toml`` runs it on the drawn array in CI:
   space is 0.6 um. On TopMetal2 beside a line wider than 5 um over a run above 50 um it is 5 um. A line counts as wide
   where it survives shrinking and growing by just over half the width.
 
-On the array both counts are 0 (bench ``rules`` at typ through ``signoff sim``). The array has no active area, so
+- NW.b1. Two separate N-wells must be 1.8 um apart. Wells of one net closer than NW.b are drawn as one, so two
+  separate wells are taken as two nets.
+
+On the array every count is 0 (bench ``rules`` at typ through ``signoff sim``). The array has no active area, so
 LU.b has nothing to judge there until the oscillators are drawn. The planted fault ``cap_array_channel`` draws the
 grounded rails 0.4 um nearer the units, and the Metal5 count then finds 240 spaces under 0.6 um (run on a patched
 copy of the tree).
 
 The pytest cases in ``tests/cases/rules/`` are small layouts written as boxes: a tie within reach, a tie out of reach
 on the diagonal (which a square reach would miss), a well tap and an uncontacted tie, a line beside a wide Metal5
-plate, narrow lines and a short run, and TopMetal2 runs either side of 50 um. A missing file, a file that is not a
+plate, narrow lines and a short run, TopMetal2 runs either side of 50 um, and two wells 0.86 um and 1.8 um apart
+with a notch in one. A missing file, a file that is not a
 layout and a missing top cell each make the script fail.

@@ -185,7 +185,7 @@ rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 | `flow/` | the OpenROAD flow settings, constraints and timing script of trevik_ctrl |
 | `benches/` | ngspice decks, their Python post scripts, the model and trim benches, the d_cosim wrapper of the logic and the crossings configuration |
 | `measure/` | the measurement package used by the post scripts |
-| `layout/` | Magic scripts of the core layout (the capacitor array so far), its LVS netlist and the own rule counts |
+| `layout/` | Magic scripts of the core layout (the capacitor array and the seven leaf cells so far), the array's LVS netlist and the own rule counts |
 | `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here, `tests/faults/` the planted faults) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, model, crossings and layout notes, and the datasheet's plots |
