@@ -8,6 +8,7 @@ from measure.edges import crossings, edge_ratio
 from measure.pulling import pulling_ppm
 
 CYCLES = 64
+SINGLE_CYCLES = 6
 TARGET = 1.001
 TOLERANCE = 2e-4
 LEVEL = 0.5
@@ -17,9 +18,9 @@ def edges(path, names):
     return [crossings(run["x"], run[name], LEVEL)[1:] for name in names]
 
 def period(rising):
-    if rising.size < CYCLES + 1:
-        raise MeasureError(f"{rising.size} edges, {CYCLES + 1} needed")
-    return (rising[CYCLES] - rising[0]) / CYCLES
+    if rising.size < SINGLE_CYCLES + 1:
+        raise MeasureError(f"{rising.size} edges, {SINGLE_CYCLES + 1} needed")
+    return (rising[SINGLE_CYCLES] - rising[0]) / SINGLE_CYCLES
 
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])

@@ -14,17 +14,19 @@ xptat vdda vss it ip pbias ptat_gen
 xref vdda vss ip iref_a iref_b vh vl ref_gen
 
 * CONTROL PINS AT VDDA LEVEL
-* enable_a and enable_b keep an oscillator idle in the single-oscillator runs.
+* enable_a and enable_b keep an oscillator idle in the single-oscillator runs. Every run starts from the DC
+* operating point of the idle circuit, so the release can come at 2 us.
 .param enable_a=1 enable_b=1
-vrun_a run_a_src vss pulse(0 {vdd * enable_a} 60u 5n 5n 1 2)
+vrun_a run_a_src vss pulse(0 {vdd * enable_a} 2u 5n 5n 1 2)
 rrun_a run_a_src run_a 1k
-vrun_b run_b_src vss pulse(0 {vdd * enable_b} 60u 5n 5n 1 2)
+vrun_b run_b_src vss pulse(0 {vdd * enable_b} 2u 5n 5n 1 2)
 rrun_b run_b_src run_b 1k
 vmode mode_src vss dc {vdd}
 rmode mode_src mode 1k
 
 * SENSOR
-* The start value is 1.001 times the 16 units of C_REF at this corner's cap_carea; the search below trims it.
+* The start value is 1.001 times the 16 units of C_REF at this corner's cap_carea. One step on short runs of each
+* oscillator alone then sets it.
 .param crh_start = {1.001 * 16 * (cap_carea * 33.225 * 33.225 + 40e-18 * 4 * 33.225)}
 csensor crh vss {crh_start}
 
@@ -39,47 +41,78 @@ clb osc_b vss 5f
 set num_threads=1
 save v(osc_a) v(osc_b)
 
+* Every run must start from the operating point of the idle circuit. A step size of 0 turns off ngspice's
+* transient fallback, which would otherwise hide a failed operating point, and the check after each run stops here.
+optran 1 1 1 0 10u 0
+
 * A ALONE
+* Six periods after the first one. A noiseless period repeats from the second cycle on.
 alterparam enable_b=0
 reset
-tran 200n 3.5m
-wrdata pulling_a.dat v(osc_a)
-meas tran period_a trig v(osc_a) val=0.5 rise=2 targ v(osc_a) val=0.5 rise=18
+tran 200n 440u
+if length(time) > 1
+  wrdata pulling_a.dat v(osc_a)
+else
+  echo Error: no operating point for A alone
+  quit
+end
+meas tran six_a trig v(osc_a) val=0.5 rise=2 targ v(osc_a) val=0.5 rise=8
+set period_a = "$&six_a"
+rusage totalcputime trantime tranpoints
 
-* C_RH SEARCH ON B ALONE
-* The period of B is nearly proportional to C_RH, so each step scales C_RH by the remaining error. Loop state is
-* kept in strings, since every tran opens a new plot and leaves the vectors of the last one behind.
-set period_a = "$&period_a"
+* B ALONE AT THE START VALUE
 let start = @csensor[capacitance]
 set crh = "$&start"
+let span = 2u + 8.4 * $period_a / 6
+set span = "$&span"
 alterparam enable_a=0
 alterparam enable_b=1
-repeat 4
-  alterparam crh_start=$crh
-  reset
-  tran 200n 0.95m
-  meas tran period_b trig v(osc_b) val=0.5 rise=2 targ v(osc_b) val=0.5 rise=18
-  let miss = period_b / $period_a / 1.001 - 1
-  if abs(miss) < 5e-5
-    break
-  end
-  let next = $crh / (1 + miss)
-  set crh = "$&next"
-end
-alterparam crh_start=$crh
 reset
-let crh_pf = $crh * 1e12
+tran 200n $span
+if length(time) > 1
+else
+  echo Error: no operating point for B alone
+  quit
+end
+meas tran six_b trig v(osc_b) val=0.5 rise=2 targ v(osc_b) val=0.5 rise=8
+rusage totalcputime trantime tranpoints
+
+* C_RH IN ONE STEP
+* The period of B is nearly proportional to C_RH, so one scaling leaves only the overhead's share of the error.
+let next = $crh * 1.001 * $period_a / six_b
+set crh = "$&next"
+let crh_pf = next * 1e12
 print crh_pf
 
-* B ALONE
-tran 200n 3.5m
-wrdata pulling_b.dat v(osc_b)
+* B ALONE, CHECK
+alterparam crh_start=$crh
+reset
+tran 200n $span
+if length(time) > 1
+  wrdata pulling_b.dat v(osc_b)
+else
+  echo Error: no operating point for B alone after the step
+  quit
+end
+meas tran six_check trig v(osc_b) val=0.5 rise=2 targ v(osc_b) val=0.5 rise=8
+let check_ratio = six_check / $period_a
+print check_ratio
+set period_b = "$&six_check"
+rusage totalcputime trantime tranpoints
 
 * COUPLED
+* 64 reference cycles of B after its first edge, and half a period for the last edge of A
+let span = 2u + 67.5 * $period_b / 6
+set span = "$&span"
 alterparam enable_a=1
 reset
-tran 200n 3.5m
-wrdata pulling_ab.dat v(osc_a) v(osc_b)
-rusage totalcputime
+tran 200n $span
+if length(time) > 1
+  wrdata pulling_ab.dat v(osc_a) v(osc_b)
+else
+  echo Error: no operating point for the coupled run
+  quit
+end
+rusage totalcputime trantime tranpoints
 .endc
 .end
