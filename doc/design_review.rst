@@ -53,7 +53,7 @@ README's results.
      - medium
      - C_RH starts at 1.001 times C_REF at the corner's cap factor; run_a and run_b let each oscillator run alone.
      - pulling prints the single-oscillator ratio beside the pulling figure.
-     - Run in CI at every corner; the operating point fails after the first reset
+     - pull-1 at every corner: 1.0010078 at typ, 3.4_RATIO at slow_cold and 1.0010009 at fast_hot
    * - R5
      - At codes near 400 the 0.3 % model row allows two counts of disagreement.
      - medium
@@ -66,8 +66,8 @@ README's results.
      - high
      - One bench for each job, explicit ``minutes`` on every bench, and a table of measured CPU times.
      - The README's table of measured CPU times. The whole-circuit benches need far more than the plan's estimate.
-     - Every bench but pulling was timed in sim-3. One ``.ci/run`` took 105 minutes and 560 CPU-minutes (CI-4),
-       about three times the 30 minutes on 8 cores
+     - Every bench but pulling was timed in sim-3, and pulling in pull-1. One ``.ci/run`` took 105 minutes and
+       560 CPU-minutes (CI-4), about three times the 30 minutes on 8 cores
    * - R7
      - The kit draws one area mismatch for each npn13G2 instance whatever its Nx, so a 1:8 pair of two instances
        has a 14 % ratio sigma.
@@ -96,10 +96,10 @@ README's results.
        from the external sensor, so the single oscillators may sit 0.5 % apart and the row would pass without the
        near-lock case.
      - high
-     - The bench trims C_RH on runs of B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless the final
-       single-oscillator ratio is within 0.02 % of 1.001.
+     - The bench scales C_RH once from short runs of A alone and B alone, and fails unless one more run of B alone
+       gives a single-oscillator ratio within 0.02 % of 1.001.
      - pulling, every corner.
-     - Run in CI at every corner; the operating point fails after the first reset
+     - pull-1 at every corner, within 15 ppm of 1.001 after the one step
    * - R11
      - Both oscillators share VDDA and VSS, and a comparator and latch pulse of about 100 uA in 10 ohm moves the
        other oscillator's threshold by more than the 200 ppm row allows, yet the bench had ideal rails.
@@ -107,7 +107,7 @@ README's results.
      - The pulling bench feeds VDDA and VSS through 10 ohm each, the same in the coupled and single runs. The value is
        an estimate until the core is drawn and its rail resistance is calculated.
      - pulling, every corner.
-     - Run in CI at every corner; the operating point fails after the first reset
+     - pull-1 at every corner: 15.7 to 36.6 ppm on the schematic core
    * - R12
      - Whole-circuit transients ran first-order steps, 5.6 times the timepoints of Gear-2 on the same slice, and no
        conversion finished.
@@ -134,13 +134,14 @@ README's results.
      - Since the unselected capacitor is held at V_L (R24), the idle circuit reaches its operating point by dynamic
        gmin stepping alone at every corner in both modes, with every capacitor within 0.1 uV of its V_L buffer and
        a ladder window of 0.70 to 0.91 V (idle_op through ``signoff sim``, sim-3). supply and idd still power up
-       from 0 V, and pulling has not been run again
+       from 0 V. Every run of pulling starts from this operating point (pull-1)
    * - R15
      - Six conversions at the Gear-2 pace do not fit CI.
      - high
      - Cheaper whole-circuit runs, and a pulling bench that sets C_RH from short single-oscillator runs.
      - README CPU table.
-     - Open, with R13
+     - pulling takes 18.0 to 51.0 CPU-minutes a corner (pull-1). The conversions are unchanged, so this stays
+       open with R13
    * - R16
      - The period overhead differs between the oscillators by up to 2731 ppm of the ratio.
      - medium

@@ -272,4 +272,8 @@ Operating point of the idle circuit at fast_hot
 Operating point of the pulling bench
    The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first
    reset (alterparam and reset before the run of oscillator A alone) at every corner, in gmin and source stepping
-   alike. The cause was not found in this round, and the bench has given no figure yet.
+   alike. The cause was not found in that round.
+
+   Since the unselected capacitor is held at V_L (design review R24), every run of the bench reaches its operating
+   point by dynamic gmin stepping, after each reset and at all three corners (pull-1, schematic). The bench turns
+   off ngspice's transient fallback, so an operating point that fails stops the run with an error.

@@ -89,6 +89,8 @@ The run:
   table's, and it ran the trim's samples at typ alone.
 - CI-2: the clean-clone `.ci/run` of commit e5b5dc6, an earlier circuit, whose conversion logs gave the timepoint
   counts quoted under CPU time.
+- pull-1: `signoff sim signoff/trevik.toml pulling` at each corner on the bench of commit 37b0109 (run folders
+  pulling/typ2, pulling/slow_cold2 and pulling/fast_hot1), with the sign-off solver options.
 
 At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA, and the ladder gives V_H = 1.298 V and
 V_L = 0.501 V (model bench block runs, sim-3). At the corner's own temperature the temperature-mode ratio is 0.714 at
@@ -111,6 +113,7 @@ elapsed time, measured in sim-3 with up to eight runs at once on 8 cores.
 | supply | 3 | 11.5 to 14.0 min (two 1.14 ms runs) | 60 |
 | idd | 1 | 4.3 min (two 0.54 ms runs) | 30 |
 | abort | 1 (slow_cold) | 2.8 min | 10 |
+| pulling | 3 | 19.0 min at typ, 51.0 min at slow_cold, 18.0 min at fast_hot (pull-1). Each single-oscillator run takes 0.9 to 3.4 min and 10,800 to 16,600 timepoints, the coupled run 14.4 to 41.8 min and 158,000 to 180,000 timepoints | 75 |
 | trim | 20 samples | 20 to 30 s a sample | 5 |
 | trim_corner | 2 | about 20 s | 5 |
 | gen_temp, startup, buf_stb, levels, noise, idle_op | 3 each | 1 to 10 s | 5 to 10 |
@@ -203,6 +206,9 @@ are in the Trevik datasheet, in `doc/`.
   they did while that operating point failed.
 - The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
   the cell.
-- The pulling bench trims C_RH on runs of oscillator B alone until T_B/T_A is 1.001 within 0.005 %, and fails unless
-  the 64-cycle single-oscillator ratio is within 0.02 % of 1.001. It has given no figure yet.
+- The pulling bench starts each of its four runs from the idle operating point and releases the oscillators at 2 us.
+  Runs of A alone and of B alone give each period from six cycles after the first, C_RH is scaled once to put
+  T_B/T_A at 1.001, and one more run of B alone checks it. The coupled run then lasts 64 cycles of B. The bench fails
+  unless the checked single-oscillator ratio is within 0.02 % of 1.001. On the schematic core, with 10 ohm in each
+  rail, the pulling error is 24.4 ppm at typ, 15.7 ppm at slow_cold and 36.6 ppm at fast_hot (pull-1).
 - What is not built yet, and every figure still missed, is listed in `signoff/pending`.
