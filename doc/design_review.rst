@@ -53,7 +53,7 @@ README's results.
      - medium
      - C_RH starts at 1.001 times C_REF at the corner's cap factor; run_a and run_b let each oscillator run alone.
      - pulling prints the single-oscillator ratio beside the pulling figure.
-     - pull-1 at every corner: 1.0010078 at typ, 3.4_RATIO at slow_cold and 1.0010009 at fast_hot
+     - pull-1 at every corner: 1.0010078 at typ, 1.0010145 at slow_cold and 1.0010009 at fast_hot
    * - R5
      - At codes near 400 the 0.3 % model row allows two counts of disagreement.
      - medium
