@@ -126,6 +126,18 @@ layout-leaves: cells $(LEAF_GDS)
 	  echo "$$leaf: kit KLayout DRC clean"; \
 	done
 
+# The core from its leaves and the array, and its LVS netlist: the schematic without the
+# estimated wire loads, which the drawn wires replace
+CORE_LEAVES := thr_buf cmp sr_latch osc_drive ls_down mode_sw
+
+build/layout/trevik_core.gds build/layout/trevik_core/trevik_core.mag &: layout/trevik_core.tcl layout/leaf.tcl \
+  build/layout/cap_array.gds $(CORE_LEAVES:%=build/layout/%.gds)
+	$(MAGIC) layout/trevik_core.tcl </dev/null > build/layout/trevik_core.log 2>&1
+
+build/layout/trevik_core_lvs.spice: spice/trevik_core.spice spice/relax_osc.spice $(CORE_LEAVES:%=build/cells/%.spice)
+	@mkdir -p build/layout
+	cat $(CORE_LEAVES:%=build/cells/%.spice) spice/relax_osc.spice spice/trevik_core.spice | grep -iv 'cparasitic\|^\.include' > $@
+
 build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py
 	klayout -zz -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/cap_array_png.py
 
