@@ -92,9 +92,10 @@ layout: build/layout/cap_array.png
 	grep -q "Circuits match uniquely" build/layout/cap_array_lvs.out
 	! grep -q "Property errors" build/layout/cap_array_lvs.out
 
-# Our own counts of LU.b and the wide-line spacing rules on the drawn array
-rules: build/layout/cap_array.gds
+# Our own counts of LU.b and the wide-line spacing rules on the drawn array and core
+rules: build/layout/cap_array.gds build/layout/trevik_core.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/cap_array.gds cap_array
+	$(PYTHON_EXE) layout/rules.py build/layout/trevik_core.gds trevik_core
 
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAGIC) layout/cap_array.tcl </dev/null
