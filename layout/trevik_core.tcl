@@ -85,7 +85,7 @@ load $top
 set gap 3.0                 ;# between leaves, beyond their risers and wells
 set pitch 0.8               ;# channel tracks
 set wire 0.3
-set rail 5.0                ;# vdda and vss in the channel
+set rail 8.0                ;# vdda and vss in the channel
 set supplies {vdda vss}
 
 # PLACEMENT
@@ -142,8 +142,18 @@ proc place_row {names start direction} {
         box values [um $dx] 0um [um $dx] 0um
         getcell $leaf child 0 0 parent [um $dx] 0um
         identify $name
+        # Supply stacks are the outermost, so no other pin's track passes their wider pads.
         array set used {left 0 right 0}
+        set thin {}
+        set wide {}
         foreach {port box} $ports($leaf) {
+            if {$size($port) > $wire} {
+                lappend wide $port $box
+            } else {
+                lappend thin $port $box
+            }
+        }
+        foreach {port box} [concat $thin $wide] {
             set net [lindex $nets [lsearch [dict get $order $leaf] $port]]
             set half [expr {$size($port) / 2}]
             lassign $box x1 y1 x2 y2
@@ -166,8 +176,11 @@ proc place_row {names start direction} {
             }
             if {[dict get $sides $port] ne "pin"} {
                 rect metal2 [expr {$sx - $half - 0.05}] [expr {$y - $half - 0.05}] [expr {$sx + $half + 0.05}] [expr {$y + $half + 0.05}]
-                set along [expr {max($half - 0.1, 0.1)}]
-                rect via1 [expr {$sx - $along}] [expr {$y - 0.1}] [expr {$sx + $along}] [expr {$y + 0.1}]
+                set pad [expr {max($half - 0.1, 0.1)}]
+                if {$half > $wire / 2} {
+                    rect metal1 [expr {$sx - $half - 0.05}] [expr {$y - $half - 0.05}] [expr {$sx + $half + 0.05}] [expr {$y + $half + 0.05}]
+                }
+                cut via1 $sx $y $pad
                 cut via2 $sx $y [expr {$half - 0.05}]
             }
             lappend drops($net) [list $sx $y $half]
@@ -285,6 +298,30 @@ foreach net $nets {
     rect metal2 [expr {[lindex $xs 0] - 0.35}] [expr {$track($net) - $width($net)}] \
         [expr {[lindex $xs end] + 0.35}] [expr {$track($net) + $width($net)}]
 }
+
+# GUARD RING
+# A substrate tie all round the core, with the vss rail carried out to it at both ends
+select top cell
+lassign [box values] left bottom right upper
+set inner 3.0
+set outer [expr {$inner + 1.0}]
+foreach {layer near far} {psubdiff 0 1.0  metal1 0.1 0.9  psubdiffcont 0.25 0.75  metal2 0.1 0.9} {
+    set x1 [expr {$left - $outer + $near}]
+    set y1 [expr {$bottom - $outer + $near}]
+    set x2 [expr {$right + $outer - $near}]
+    set y2 [expr {$upper + $outer - $near}]
+    set w [expr {$far - $near}]
+    foreach {a b c d} [list $x1 $y1 $x2 [expr {$y1 + $w}]  $x1 [expr {$y2 - $w}] $x2 $y2 \
+                           $x1 $y1 [expr {$x1 + $w}] $y2  [expr {$x2 - $w}] $y1 $x2 $y2] {
+        if {$layer ne "metal2" || $c - $a < $d - $b} {
+            rect $layer $a $b $c $d
+        }
+    }
+}
+foreach x [list [expr {$left - $outer + 0.5}] [expr {$right + $outer - 0.5}]] {
+    rect via1 [expr {$x - 0.2}] [expr {$bottom - $outer + 1.0}] [expr {$x + 0.2}] [expr {$upper + $outer - 1.0}]
+}
+rect metal2 [expr {$left - $outer + 0.1}] [expr {$track(vss) - $width(vss)}] [expr {$right + $outer - 0.1}] [expr {$track(vss) + $width(vss)}]
 
 # PORTS
 # The supplies are labelled on the centre line of the core, so both oscillators see the
