@@ -1,6 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-set top [expr {[info exists env(TOP)] ? $env(TOP) : "trevik_core"}]
+set top trevik_core
 set leaves {thr_buf cmp sr_latch osc_drive ls_down mode_sw}
 
 # NETLIST
@@ -90,17 +90,15 @@ set supplies {vdda vss}
 
 # PLACEMENT
 # Oscillator A fills the row left of the centre line and B the row right of it, both in
-# the same order outward from the buffers and with their bottom rails on y = 0. Each pin on Metal1 runs out along its own track to a stack
-# beside the leaf (supplies always to the right, where every leaf's rails end), and
-# each pin on Metal2 takes a Via2 where it is.
+# the same order outward from the buffers and with their bottom rails on y = 0.
+# A pin on Metal1 runs out along its own track to a stack beside the leaf, and a pin on
+# Metal2 takes a Via2 where it is. Supply rails leave to the right, where every leaf's
+# rails end.
 proc cut {via x y {half 0.1}} {
     rect $via [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
 }
 
 proc row_of {prefix} {
-    if {$prefix eq ""} {
-        return {xdrive xhigh xlow xlatch xshift}
-    }
     set osc xosc_${prefix}_
     return [list xbuf_h$prefix xbuf_l$prefix xsw_$prefix ${osc}xdrive ${osc}xhigh ${osc}xlow ${osc}xlatch ${osc}xshift]
 }
@@ -187,35 +185,30 @@ proc place_row {names start direction} {
         }
         set x [expr {$x + $direction * $width}]
     }
-    return $x
 }
 
-# The rows keep clear of the aisle under the array's middle channel, where its
-# cref, ct and vss stacks come down.
-if {$top eq "relax_osc"} {
-    place_row [row_of ""] 0 1
-} else {
-    gds readonly true
-    gds flatglob cmim
-    gds read $root/build/layout/cap_array.gds
-    load cap_array
-    select top cell
-    lassign [box values] left bottom right upper
-    foreach name {cref ct vss} {
-        findlabel $name
-        set label($name) [box values]
-    }
-    load $top
-    set shift [expr {round(-($left + $right) / 2 * 100) / 100.0}]
-    set aisle 0
-    foreach name {cref ct} {
-        lassign $label($name) x1 y1 x2
-        set aisle [expr {max($aisle, abs($shift + $x2), abs($shift + $x1))}]
-    }
-    set aisle [expr {$aisle + $gap}]
-    place_row [row_of a] -$aisle -1
-    place_row [row_of b] $aisle 1
+# ROWS
+# The array is read as GDS and written out as read. The rows keep clear of the aisle
+# under its middle channel, where its cref, ct and vss stacks come down.
+gds readonly true
+gds read $root/build/layout/cap_array.gds
+load cap_array
+select top cell
+lassign [box values] left bottom right upper
+foreach name {cref ct vss} {
+    findlabel $name
+    set label($name) [box values]
 }
+load $top
+set shift [expr {round(-($left + $right) / 2 * 100) / 100.0}]
+set aisle 0
+foreach name {cref ct} {
+    lassign $label($name) x1 y1 x2
+    set aisle [expr {max($aisle, abs($shift + $x2), abs($shift + $x1))}]
+}
+set aisle [expr {$aisle + $gap}]
+place_row [row_of a] -$aisle -1
+place_row [row_of b] $aisle 1
 
 # CHANNEL
 # Every net has one Metal2 track above the rows, the two supplies wide ones at its foot.
@@ -240,9 +233,9 @@ foreach net $nets {
 set channel_top $level
 
 # CAPACITOR ARRAY
-# Read as GDS with its units kept as drawn. cref leaves by its TopMetal1 bus below the
-# array and ct by the one above it, each down a stack to Metal3. The bottom plates are
-# taken from the Metal5 line under the lowest rung, between the two.
+# cref leaves by its TopMetal1 bus below the array and ct by the one above it, each down
+# a stack to Metal3. The bottom plates are taken from the Metal5 line under the lowest
+# rung, between the two.
 proc stack_down {x y {top 1}} {
     if {$top} {
         rect m6 [expr {$x - 1.25}] [expr {$y - 1.25}] [expr {$x + 1.25}] [expr {$y + 1.25}]
@@ -258,29 +251,27 @@ proc stack_down {x y {top 1}} {
     cut via3 $x $y 0.25
 }
 
-if {$top eq "trevik_core"} {
-    set lift [expr {round(($channel_top + 12.0 - $bottom) * 100) / 100.0}]
-    box values [um $shift] [um $lift] [um $shift] [um $lift]
-    getcell cap_array child 0 0 parent [um $shift] [um $lift]
-    identify xarray
-    lassign $label(cref) x1 y1 x2
-    set x [expr {$shift + ($x1 + $x2) / 2}]
-    rect m6 [expr {$x - 1.0}] [expr {$lift + $bottom - 4.0}] [expr {$x + 1.0}] [expr {$lift + $y1}]
-    stack_down $x [expr {$lift + $bottom - 4.0}]
-    # An open Metal3 stub as long as the ct riser runs up under the array, so that cref
-    # and ct carry the same wiring.
-    rect metal3 [expr {$x - $wire / 2}] [expr {$lift + $bottom - 4.0}] [expr {$x + $wire / 2}] [expr {$lift + $upper + 4.0}]
-    lappend drops(cref) [list $x [expr {$lift + $bottom - 4.0}] 0.15]
-    lassign $label(ct) x1 y1 x2 y2
-    set x [expr {$shift + ($x1 + $x2) / 2}]
-    rect m6 [expr {$x - 1.0}] [expr {$lift + $y2}] [expr {$x + 1.0}] [expr {$lift + $upper + 4.0}]
-    stack_down $x [expr {$lift + $upper + 4.0}]
-    lappend drops(ct) [list $x [expr {$lift + $upper + 4.0}] 0.15]
-    foreach x {-1.2 0 1.2} {
-        set y [expr {$lift + $bottom + 1.0}]
-        stack_down $x $y 0
-        lappend drops(vss) [list $x $y 0.15]
-    }
+set lift [expr {round(($channel_top + 12.0 - $bottom) * 100) / 100.0}]
+box values [um $shift] [um $lift] [um $shift] [um $lift]
+getcell cap_array child 0 0 parent [um $shift] [um $lift]
+identify xarray
+lassign $label(cref) x1 y1 x2
+set x [expr {$shift + ($x1 + $x2) / 2}]
+rect m6 [expr {$x - 1.0}] [expr {$lift + $bottom - 4.0}] [expr {$x + 1.0}] [expr {$lift + $y1}]
+stack_down $x [expr {$lift + $bottom - 4.0}]
+# An open Metal3 stub as long as the ct riser runs up under the array, so that cref
+# and ct carry the same wiring.
+rect metal3 [expr {$x - $wire / 2}] [expr {$lift + $bottom - 4.0}] [expr {$x + $wire / 2}] [expr {$lift + $upper + 4.0}]
+lappend drops(cref) [list $x [expr {$lift + $bottom - 4.0}] 0.15]
+lassign $label(ct) x1 y1 x2 y2
+set x [expr {$shift + ($x1 + $x2) / 2}]
+rect m6 [expr {$x - 1.0}] [expr {$lift + $y2}] [expr {$x + 1.0}] [expr {$lift + $upper + 4.0}]
+stack_down $x [expr {$lift + $upper + 4.0}]
+lappend drops(ct) [list $x [expr {$lift + $upper + 4.0}] 0.15]
+foreach x {-1.2 0 1.2} {
+    set y [expr {$lift + $bottom + 1.0}]
+    stack_down $x $y 0
+    lappend drops(vss) [list $x $y 0.15]
 }
 
 # ROUTES
@@ -328,7 +319,7 @@ rect metal2 [expr {$left - $outer + 0.1}] [expr {$track(vss) - $width(vss)}] [ex
 # same length of rail.
 foreach net [dict get $body $top ports] {
     set x [expr {[lindex [lsort -real [lmap drop $drops($net) {lindex $drop 0}]] 0] - 0.3}]
-    if {$top eq "trevik_core" && $net in $supplies} {
+    if {$net in $supplies} {
         set x 0.0
     }
     pin $net metal2 [expr {$x - 0.15}] [expr {$track($net) - $width($net)}] [expr {$x + 0.15}] [expr {$track($net) + $width($net)}]
