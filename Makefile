@@ -42,8 +42,9 @@ build/rtl/trevik_ctrl.vvp: rtl/trevik_ctrl.sv benches/cosim/trevik_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trevik_ctrl_cosim -o $@ $^
 
-test: all
+test: all build/layout/trevik_core.gds build/layout/trevik_core_lvs.spice
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/trevik_core.toml
 	signoff run signoff/trevik.toml
 
 # Whole-circuit runs at typical, printing the code and the release figures
@@ -77,7 +78,7 @@ flow:
 	bash flow/run.sh
 
 # LAYOUT
-# The matched capacitor array, drawn in Magic and checked outside CI until the whole core is drawn
+# The matched capacitor array, drawn in Magic and checked alone, outside CI
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/drc/run_drc.py
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl

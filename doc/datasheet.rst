@@ -155,8 +155,8 @@ same run.
 Results
 -------
 
-Every figure below comes from the schematics with estimated wire loads. The core is not drawn yet, so nothing is
-extracted. A figure marked model comes from the real-number model with its parameters from block runs at that corner.
+Every figure below comes from the schematics with estimated wire loads. The benches simulate the schematic core, so
+nothing is extracted. A figure marked model comes from the real-number model with its parameters from block runs at that corner.
 Each cell is the worst value at that corner, over the samples where the row has them. The runs are named in the
 README.
 

@@ -1,9 +1,79 @@
 Layout
 ======
 
-The core is drawn in Magic by Tcl scripts in ``layout/``. The first block drawn is the matched capacitor array of
-C_REF and C_T. The oscillators, buffers and mode switches around it are not drawn yet, so the core has no
-configuration of kind analog and every bench still simulates the schematic core.
+The core is drawn in Magic by Tcl scripts in ``layout/``: one script for each leaf cell, one for the matched capacitor
+array of C_REF and C_T, and ``layout/trevik_core.tcl``, which places and wires them. The core has its own
+configuration of kind analog, ``signoff/trevik_core.toml``. The benches of ``signoff/trevik.toml`` still simulate the
+schematic core.
+
+Core
+----
+
+``make build/layout/trevik_core.gds`` builds the leaves and the array first, then runs ``layout/trevik_core.tcl``.
+The script reads the leaf instances and their nets from ``spice/trevik_core.spice`` and ``spice/relax_osc.spice``, and
+each leaf's bounding box and port rectangles from its own Magic database, so a leaf can change size without an edit
+here.
+
+- The array sits above two rows of leaves. Oscillator A is placed left of the centre line and B right of it, each in
+  the order buffers, mode switch, drive, comparators, latch and level shifter, outward from the centre.
+- Every net has one straight Metal2 track in a channel between the rows and the array. Metal3 risers join each pin
+  to its track. A pin on Metal1 first runs out along its own leaf track to a stack beside the leaf.
+- VDDA and VSS are 8 um Metal2 rails at the foot of the channel, about 800 um long. Each leaf's supplies reach them
+  through 1.2 um risers with 4 Via1 and 9 Via2 cuts at each end. The supply ports are labelled at the centre line,
+  so the two oscillators share no length of rail inside the core.
+- cref leaves the array downwards and ct upwards, and ct returns to the channel on Metal3 under the array. cref
+  carries an open Metal3 stub of the same length, so both nets carry the same wiring.
+- Every device has its own guard ring from the leaf cells, and a substrate ring tied to vss surrounds the core.
+
+The block is 821.1 x 350.2 um with the ring.
+
+.. list-table:: Core checks (signoff run signoff/trevik_core.toml, extracted layout)
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - KLayout DRC, kit deck
+     - 0 errors
+   * - LVS against the schematic core without its estimated wire loads
+     - 236 devices and 15 ports match
+   * - Extracted wiring, all nets
+     - 2,608.7 fF
+   * - cref and ct to other nets
+     - 446.7 fF and 450.5 fF, of which about 398 fF each lies inside the array
+   * - Largest capacitor distance from its V_L buffer at the idle operating point
+     - 3.2e-5 mV (fast_hot), against at most 1 mV
+   * - LU.b and wide-line spacing, own counts (make rules)
+     - 0 and 0
+
+The LVS netlist ``build/layout/trevik_core_lvs.spice`` is written by make from the leaf netlists,
+``spice/relax_osc.spice`` and ``spice/trevik_core.spice``, with the ``cparasitic`` loads left out, because the drawn
+wires replace them.
+
+The supply resistance from a leaf to the port, calculated from the drawn layout with the kit's typical sheet
+resistance (0.088 ohm/sq on Metal2 and Metal3) and 9 ohm per Via1 or Via2 cut, is given below. Leaf rails inside the
+cells are not included.
+
+.. list-table:: Supply resistance from the leaves to the port (calculated, drawn layout, typical)
+   :header-rows: 1
+
+   * - Path
+     - Oscillator A
+     - Oscillator B
+   * - VDDA rail alone, nearest to farthest leaf
+     - 0.15 to 4.37 ohm
+     - 0.58 to 4.43 ohm
+   * - VDDA with riser and cuts
+     - 6.2 to 9.9 ohm
+     - 6.7 to 10.1 ohm
+   * - VSS rail alone, nearest to farthest leaf
+     - 0.13 to 4.35 ohm
+     - 0.60 to 4.45 ohm
+   * - VSS with riser and cuts
+     - 7.1 to 11.3 ohm
+     - 7.6 to 11.4 ohm
+
+At the high-resistance corner (0.103 ohm/sq, 20 ohm per cut) the totals reach 16.3 ohm on VDDA and 17.8 ohm on VSS.
+The pulling bench still feeds the core through its 10 ohm estimate in each supply.
 
 Capacitor array
 ---------------
@@ -33,8 +103,8 @@ Checks
 ------
 
 ``make layout`` draws the array, runs the kit's KLayout DRC deck on it with the density rules left out, extracts it in
-Magic (capacitance only, units flattened) and compares it with ``layout/cap_array.spice`` in netgen. These checks are
-not in CI yet, because the array is one block of a core that is not drawn.
+Magic (capacitance only, units flattened) and compares it with ``layout/cap_array.spice`` in netgen. These checks
+run outside CI. In CI the array is checked as part of the core.
 
 .. list-table::
    :header-rows: 1

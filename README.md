@@ -29,7 +29,7 @@ which is shifted out on SDO after DTR rises.
 
 Every figure below comes from the schematics, with estimated wire loads, in ngspice 45 at the three corners of the
 locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
-passives). The core is not drawn yet, so nothing is extracted. Each cell is the worst value at that corner, over the
+passives). These benches simulate the schematic core, so nothing here is extracted. Each cell is the worst value at that corner, over the
 samples where the row has them, and a blank cell is a corner that the row does not judge. The source says whether a
 figure comes from transistors, the real-number model or the RTL. The datasheet has the same table with the
 conversion timing, the trim and the noise estimate.
@@ -162,7 +162,8 @@ One conversion in each mode at typical, which prints the code read on SDO beside
 
     make conversion
 
-The tests (pytest on the measurement package, then `signoff run signoff/trevik.toml`), as CI runs them:
+The tests (pytest on the measurement package, then `signoff run` on `signoff/trevik_core.toml` and
+`signoff/trevik.toml`), as CI runs them:
 
     make test
 
@@ -184,7 +185,7 @@ rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 | `flow/` | the OpenROAD flow settings, constraints and timing script of trevik_ctrl |
 | `benches/` | ngspice decks, their Python post scripts, the model and trim benches, the d_cosim wrapper of the logic and the crossings configuration |
 | `measure/` | the measurement package used by the post scripts |
-| `layout/` | Magic scripts of the core layout (the capacitor array so far), its LVS netlist and the own rule counts |
+| `layout/` | Magic scripts of the core layout, its leaves and its capacitor array, and the own rule counts |
 | `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here, `tests/faults/` the planted faults) |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
 | `doc/` | datasheet, design review, design failures, model, crossings and layout notes, and the datasheet's plots |
