@@ -10,7 +10,9 @@ proc subckts {} {
     global root
     set text ""
     foreach name {relax_osc trevik_core} {
-        append text [read [open $root/spice/$name.spice]]
+        set file [open $root/spice/$name.spice]
+        append text [read $file]
+        close $file
     }
     foreach line [split $text \n] {
         set words [regexp -all -inline {\S+} [string tolower $line]]
@@ -212,7 +214,7 @@ place_row [row_of b] $aisle 1
 
 # CHANNEL
 # Every net has one Metal2 track above the rows, the two supplies wide ones at its foot.
-# Metal3 rises from each stack to its own net's track and stops there with a Via2.
+# Metal3 runs from each stack to its own net's track and stops there with a Via2.
 set ceiling 0
 foreach name [dict keys $instances] {
     set ceiling [expr {max($ceiling, [lindex $bbox([lindex [dict get $instances $name] 0]) 3])}]
@@ -227,7 +229,7 @@ foreach net [lsort [array names drops]] {
 foreach net $nets {
     set half [expr {$net in $supplies ? $rail / 2 : $wire / 2}]
     set track($net) [expr {$level + $half}]
-    set width($net) $half
+    set half_width($net) $half
     set level [expr {$level + 2 * $half + $pitch - $wire}]
 }
 set channel_top $level
@@ -279,15 +281,15 @@ foreach net $nets {
     set xs {}
     foreach drop $drops($net) {
         lassign $drop x y half
-        set reach [expr {min($width($net), $half + 0.05) - 0.05}]
+        set reach [expr {min($half_width($net), $half + 0.05) - 0.05}]
         set end [expr {$track($net) + ($y < $track($net) ? $reach + 0.05 : -$reach - 0.05)}]
         rect metal3 [expr {$x - $half}] [expr {$y + ($y < $end ? -$half - 0.05 : $half + 0.05)}] [expr {$x + $half}] $end
         rect via2 [expr {$x - $half + 0.05}] [expr {$track($net) - $reach}] [expr {$x + $half - 0.05}] [expr {$track($net) + $reach}]
         lappend xs [expr {$x - $half}] [expr {$x + $half}]
     }
     set xs [lsort -real $xs]
-    rect metal2 [expr {[lindex $xs 0] - 0.35}] [expr {$track($net) - $width($net)}] \
-        [expr {[lindex $xs end] + 0.35}] [expr {$track($net) + $width($net)}]
+    rect metal2 [expr {[lindex $xs 0] - 0.35}] [expr {$track($net) - $half_width($net)}] \
+        [expr {[lindex $xs end] + 0.35}] [expr {$track($net) + $half_width($net)}]
 }
 
 # GUARD RING
@@ -312,7 +314,7 @@ foreach {layer near far} {psubdiff 0 1.0  metal1 0.1 0.9  psubdiffcont 0.25 0.75
 foreach x [list [expr {$left - $outer + 0.5}] [expr {$right + $outer - 0.5}]] {
     rect via1 [expr {$x - 0.2}] [expr {$bottom - $outer + 1.0}] [expr {$x + 0.2}] [expr {$upper + $outer - 1.0}]
 }
-rect metal2 [expr {$left - $outer + 0.1}] [expr {$track(vss) - $width(vss)}] [expr {$right + $outer - 0.1}] [expr {$track(vss) + $width(vss)}]
+rect metal2 [expr {$left - $outer + 0.1}] [expr {$track(vss) - $half_width(vss)}] [expr {$right + $outer - 0.1}] [expr {$track(vss) + $half_width(vss)}]
 
 # PORTS
 # The supplies are labelled on the centre line of the core, so both oscillators see the
@@ -322,7 +324,7 @@ foreach net [dict get $body $top ports] {
     if {$net in $supplies} {
         set x 0.0
     }
-    pin $net metal2 [expr {$x - 0.15}] [expr {$track($net) - $width($net)}] [expr {$x + 0.15}] [expr {$track($net) + $width($net)}]
+    pin $net metal2 [expr {$x - 0.15}] [expr {$track($net) - $half_width($net)}] [expr {$x + 0.15}] [expr {$track($net) + $half_width($net)}]
 }
 
 gds write ../$top.gds
