@@ -42,8 +42,9 @@ build/rtl/trevik_ctrl.vvp: rtl/trevik_ctrl.sv benches/cosim/trevik_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trevik_ctrl_cosim -o $@ $^
 
-test: all
+test: all build/layout/trevik_core.gds build/layout/trevik_core_lvs.spice
 	$(PYTHON) -m pytest -q tests
+	signoff run signoff/trevik_core.toml
 	signoff run signoff/trevik.toml
 
 # Whole-circuit runs at typical, printing the code and the release figures
@@ -77,7 +78,7 @@ flow:
 	bash flow/run.sh
 
 # LAYOUT
-# The matched capacitor array, drawn in Magic and checked outside CI until the whole core is drawn
+# The matched capacitor array, drawn in Magic and checked alone, outside CI
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/$(PDK)/libs.tech/magic/ihp-sg13g2.magicrc
 KIT_DRC := $(PDK_ROOT)/$(PDK)/libs.tech/klayout/tech/drc/run_drc.py
 NETGEN_SETUP := $(PDK_ROOT)/$(PDK)/libs.tech/netgen/ihp-sg13g2_setup.tcl
@@ -92,9 +93,10 @@ layout: build/layout/cap_array.png
 	grep -q "Circuits match uniquely" build/layout/cap_array_lvs.out
 	! grep -q "Property errors" build/layout/cap_array_lvs.out
 
-# Our own counts of LU.b and the wide-line spacing rules on the drawn array
-rules: build/layout/cap_array.gds
+# Our own counts of LU.b and the wide-line spacing rules on the drawn array and core
+rules: build/layout/cap_array.gds build/layout/trevik_core.gds
 	$(PYTHON_EXE) layout/rules.py build/layout/cap_array.gds cap_array
+	$(PYTHON_EXE) layout/rules.py build/layout/trevik_core.gds trevik_core
 
 build/layout/cap_array.gds: layout/cap_array.tcl
 	$(MAGIC) layout/cap_array.tcl </dev/null
@@ -126,6 +128,18 @@ leaf-counts: leaf-checks
 
 layout-leaves: leaf-checks
 	$(PYTHON) layout/leaves.py --strict $(LEAVES)
+
+# The core from its leaves and the array, and its LVS netlist: the schematic without the
+# estimated wire loads, which the drawn wires replace
+CORE_LEAVES := thr_buf cmp sr_latch osc_drive ls_down mode_sw
+
+build/layout/trevik_core.gds build/layout/trevik_core/trevik_core.mag &: layout/trevik_core.tcl layout/leaf.tcl \
+  build/layout/cap_array.gds $(CORE_LEAVES:%=build/layout/%.gds)
+	$(MAGIC) layout/trevik_core.tcl </dev/null > build/layout/trevik_core.log 2>&1
+
+build/layout/trevik_core_lvs.spice: spice/trevik_core.spice spice/relax_osc.spice $(CORE_LEAVES:%=build/cells/%.spice)
+	@mkdir -p build/layout
+	cat $(CORE_LEAVES:%=build/cells/%.spice) spice/relax_osc.spice spice/trevik_core.spice | grep -iv 'cparasitic\|^\.include' > $@
 
 build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py
 	klayout -zz -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/cap_array_png.py
