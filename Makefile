@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SYMBOLS := $(CELLS:%=build/symbols/%.sym)
 PYTHON ?= python3
 
-.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout layout-leaves leaf-checks leaf-counts logic flow rules clean
+.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout layout-leaves leaf-checks leaf-counts core-png logic flow rules clean
 .DELETE_ON_ERROR:
 
 all: cells rtl $(SYMBOLS)
@@ -140,6 +140,10 @@ build/layout/trevik_core.gds build/layout/trevik_core/trevik_core.mag &: layout/
 build/layout/trevik_core_lvs.spice: spice/trevik_core.spice spice/relax_osc.spice $(CORE_LEAVES:%=build/cells/%.spice)
 	@mkdir -p build/layout
 	cat $(CORE_LEAVES:%=build/cells/%.spice) spice/relax_osc.spice spice/trevik_core.spice | grep -iv 'cparasitic\|^\.include' > $@
+
+# The picture of the drawn core in the README and the layout notes
+core-png: build/layout/trevik_core.gds layout/core_png.py
+	klayout -zz -rd gds=build/layout/trevik_core.gds -rd png=doc/trevik_core.png -r layout/core_png.py
 
 build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py
 	klayout -zz -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/cap_array_png.py

@@ -132,6 +132,17 @@ faults took 4 minutes after them. This misses the 30-minute aim of CI by about t
 it would exceed CI's 120 minutes. A conversion costs about 370 timepoints a decision (CI-2, 432,000 to 518,000 timepoints a conversion) against the target of 85,
 because the tight trtol that keeps the kit's sg13_hv model out of its NaN is what spends them.
 
+## Layout
+
+The core is drawn in Magic (`layout/trevik_core.tcl`): the common-centroid array of C_REF and C_T with its ring of
+dummies above, and the two oscillators' leaf cells below, A left of the centre line and B right of it. It is
+821.1 x 350.2 um. `signoff run signoff/trevik_core.toml` checks it with the kit's DRC deck, netgen LVS against the
+schematic core and a capacitance-only extraction, and simulates the idle operating point on the extracted core. The
+benches of `signoff/trevik.toml` still simulate the schematic core. The layout notes in `doc/` give the checks and
+the supply resistance. The picture is made by `make core-png`.
+
+![trevik_core layout](doc/trevik_core.png)
+
 ## Logic and its flow
 
 trevik_ctrl is checked in Icarus around `model/trevik_analog.sv`, a real-number model of the two oscillators in which
