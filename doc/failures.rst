@@ -285,3 +285,19 @@ Operating point of the pulling bench
    Since the unselected capacitor is held at V_L (design review R24), every run of the bench reaches its operating
    point by dynamic gmin stepping, after each reset and at all three corners (pull-1, schematic). The bench turns
    off ngspice's transient fallback, so an operating point that fails stops the run with an error.
+
+Layout
+------
+
+Input-pair well too close to the supply well
+   The input pairs of cmp and thr_buf have their bulk on tail, so each sits in an N-well of its own. The first
+   drawing left 0.86 um between that well and the vdda well, against the 1.8 um of NW.b1 for wells of different
+   nets. Magic's DRC and the kit's KLayout deck both passed it, because the deck joins each PMOS's source and drain
+   through its active area, so the two wells looked like one net and only NW.b (0.62 um) applied. The devices on the
+   vdda well were moved out to 1.8 um, and the own rule count now checks the space between separate wells.
+
+Operating point of the extracted core
+   With the extracted core in the idle operating point bench, the DC solution at typ ran out of the default 100
+   Newton iterations and ngspice fell back to a transient, which stopped before the 26 pF capacitors had settled, so
+   the hold figure read 1.77 mV. The core's configuration sets itl1=1000, and the point now converges directly, with
+   every capacitor within 0.1 uV of its buffer.
