@@ -142,11 +142,11 @@ build/layout/trevik_core_lvs.spice: spice/trevik_core.spice spice/relax_osc.spic
 	cat $(CORE_LEAVES:%=build/cells/%.spice) spice/relax_osc.spice spice/trevik_core.spice | grep -iv 'cparasitic\|^\.include' > $@
 
 # The picture of the drawn core in the README and the layout notes
-core-png: build/layout/trevik_core.gds layout/core_png.py
-	klayout -zz -rd gds=build/layout/trevik_core.gds -rd png=doc/trevik_core.png -r layout/core_png.py
+core-png: build/layout/trevik_core.gds layout/picture.py
+	klayout -zz -rd style=core -rd gds=build/layout/trevik_core.gds -rd png=doc/trevik_core.png -r layout/picture.py
 
-build/layout/cap_array.png: build/layout/cap_array.gds layout/cap_array_png.py
-	klayout -zz -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/cap_array_png.py
+build/layout/cap_array.png: build/layout/cap_array.gds layout/picture.py
+	klayout -zz -rd style=array -rd gds=build/layout/cap_array.gds -rd png=build/layout/cap_array.png -r layout/picture.py
 
 clean:
 	rm -rf build

@@ -27,6 +27,11 @@ here.
 
 The block is 821.1 x 350.2 um with the ring.
 
+.. image:: trevik_core.png
+   :width: 100 %
+
+The picture is made by ``make core-png``.
+
 .. list-table:: Core checks (signoff run signoff/trevik_core.toml, extracted layout)
    :header-rows: 1
 
@@ -97,7 +102,7 @@ The block is 458.25 x 246.15 um.
 .. image:: cap_array.png
    :width: 100 %
 
-The picture is made by ``make layout`` (``layout/cap_array_png.py``).
+The picture is made by ``make layout`` (``layout/picture.py``).
 
 Checks
 ------

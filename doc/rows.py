@@ -16,7 +16,7 @@ BEGIN = "<!-- rows: written by doc/rows.py -->"
 END = "<!-- end of rows -->"
 SOURCE = re.compile(r"\(([^()]*)\)(?:, reported)?$")
 # rows whose description names no source
-SOURCES = {"flow_*": "OpenROAD flow", "layout_*": "drawn capacitor array"}
+SOURCES = {"flow_*": "OpenROAD flow", "layout_*": "drawn core", "leaf_*": "drawn leaves"}
 
 
 class RowError(Exception):

@@ -1,12 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-
-# Drawn afresh in a folder of its own, so no earlier database is loaded
-file delete -force $root/build/layout/cmp
-file mkdir $root/build/layout/cmp
-cd $root/build/layout/cmp
-drc off
-load cmp
+begin_leaf cmp
 
 # ROWS AND CHANNELS (um)
 # PMOS gates rise to channel t, NMOS gates fall to channel b, and every drain and source
@@ -100,6 +94,4 @@ foreach {name port} {M2 inp M3 inn} {
     pin $port metal2 [expr {$x - 0.1}] [expr {$t(run) + 0.1}] [expr {$x + 0.1}] [expr {$t(run) + 0.5}]
 }
 
-gds write ../cmp.gds
-writeall force
-quit -noprompt
+end_leaf cmp

@@ -100,3 +100,19 @@ proc pin {name layer x1 y1 x2 y2} {
     port make
     select clear
 }
+
+# Each leaf is drawn afresh in a folder of its own, so no earlier database is loaded
+proc begin_leaf {name} {
+    global root
+    file delete -force $root/build/layout/$name
+    file mkdir $root/build/layout/$name
+    cd $root/build/layout/$name
+    drc off
+    load $name
+}
+
+proc end_leaf {name} {
+    gds write ../$name.gds
+    writeall force
+    quit -noprompt
+}

@@ -1,12 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-
-# Drawn afresh in a folder of its own, so no earlier database is loaded
-file delete -force $root/build/layout/ls_down
-file mkdir $root/build/layout/ls_down
-cd $root/build/layout/ls_down
-drc off
-load ls_down
+begin_leaf ls_down
 
 # ROWS AND CHANNELS (um)
 # The thick-oxide inverter takes the left column, the thin-oxide inverter the right one.
@@ -58,6 +52,4 @@ pin vss metal1 [expr {$right - 1}] -0.08 $right 0.5
 pin in metal2 -0.7 [expr {$a(mid) + 0.25}] -0.5 [expr {$a(mid) + 0.45}]
 pin out metal1 4.33 [expr {$a(out) - 0.18}] 4.73 [expr {$a(out) + 0.18}]
 
-gds write ../ls_down.gds
-writeall force
-quit -noprompt
+end_leaf ls_down

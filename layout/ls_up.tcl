@@ -1,12 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-
-# Drawn afresh in a folder of its own, so no earlier database is loaded
-file delete -force $root/build/layout/ls_up
-file mkdir $root/build/layout/ls_up
-cd $root/build/layout/ls_up
-drc off
-load ls_up
+begin_leaf ls_up
 
 # ROWS AND CHANNELS (um)
 # The thin-oxide inverter takes the left column in a vddd well of its own, 1.8 um from the
@@ -73,6 +67,4 @@ pin vss metal1 [expr {$right - 1}] -0.08 $right 0.5
 pin in metal2 -0.7 [expr {$a(inb) + 0.25}] -0.5 [expr {$a(inb) + 0.45}]
 pin out metal1 18.4 [expr {$a(out) - 0.18}] 18.8 [expr {$a(out) + 0.18}]
 
-gds write ../ls_up.gds
-writeall force
-quit -noprompt
+end_leaf ls_up

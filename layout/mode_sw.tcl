@@ -1,12 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-
-# Drawn afresh in a folder of its own, so no earlier database is loaded
-file delete -force $root/build/layout/mode_sw
-file mkdir $root/build/layout/mode_sw
-cd $root/build/layout/mode_sw
-drc off
-load mode_sw
+begin_leaf mode_sw
 
 # ROWS AND CHANNELS (um)
 # Each column holds one transmission gate, its PMOS over its NMOS, so both halves drop on
@@ -91,6 +85,4 @@ foreach {name device k} {it MN1 0  iout MN1 1  iref MN3 0  cdrv MN6 0  ct MN6 1 
     pin $name metal1 [expr {$x - 0.2}] [expr {$a($name) - 0.18}] [expr {$x + 0.2}] [expr {$a($name) + 0.18}]
 }
 
-gds write ../mode_sw.gds
-writeall force
-quit -noprompt
+end_leaf mode_sw

@@ -1,12 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-
-# Drawn afresh in a folder of its own, so no earlier database is loaded
-file delete -force $root/build/layout/osc_drive
-file mkdir $root/build/layout/osc_drive
-cd $root/build/layout/osc_drive
-drc off
-load osc_drive
+begin_leaf osc_drive
 
 # ROWS AND CHANNELS (um)
 # The mirrors and switches sit left, the two gate drivers right in columns of one PMOS over
@@ -107,6 +101,4 @@ foreach {name x} [list iin 21.18 run [gap 1] q [gap 4] qb [gap 7]] {
     pin $name metal2 [expr {$x - 0.1}] [expr {$a(stack1) + 0.25}] [expr {$x + 0.1}] [expr {$a(stack1) + 0.45}]
 }
 
-gds write ../osc_drive.gds
-writeall force
-quit -noprompt
+end_leaf osc_drive

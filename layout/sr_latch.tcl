@@ -1,12 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-
-# Drawn afresh in a folder of its own, so no earlier database is loaded
-file delete -force $root/build/layout/sr_latch
-file mkdir $root/build/layout/sr_latch
-cd $root/build/layout/sr_latch
-drc off
-load sr_latch
+begin_leaf sr_latch
 
 # ROWS AND CHANNELS (um)
 # Columns hold one PMOS over one NMOS. Gates rise to channel t or fall to channel b,
@@ -76,6 +70,4 @@ foreach {name x} [list run -1.2 s -1.8 q [expr {$right + 0.6}] qb [expr {$right 
     pin $name metal2 [expr {$x - 0.1}] [expr {$a(stack1) + 0.25}] [expr {$x + 0.1}] [expr {$a(stack1) + 0.45}]
 }
 
-gds write ../sr_latch.gds
-writeall force
-quit -noprompt
+end_leaf sr_latch

@@ -1,12 +1,6 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source $root/layout/leaf.tcl
-
-# Drawn afresh in a folder of its own, so no earlier database is loaded
-file delete -force $root/build/layout/thr_buf
-file mkdir $root/build/layout/thr_buf
-cd $root/build/layout/thr_buf
-drc off
-load thr_buf
+begin_leaf thr_buf
 
 # Via stack from Metal1 to Metal5 at (x, y), on square pads
 proc stack {x y} {
@@ -102,6 +96,4 @@ foreach {name port} {M2 in M1 pbias} {
     pin $port metal2 [expr {$x - 0.1}] [expr {$t(out) + 0.1}] [expr {$x + 0.1}] [expr {$t(out) + 0.5}]
 }
 
-gds write ../thr_buf.gds
-writeall force
-quit -noprompt
+end_leaf thr_buf
