@@ -277,6 +277,12 @@ Operating point of the idle circuit at fast_hot
    ramps VDDA from 0 V, and the cause at ff is open. Each post script of a bench that starts from the idle point
    fails if its log shows the transient fallback.
 
+   With the Newton iteration limit itl1 raised from 100 to 5000, each gmin step gets the iterations it needs, and the
+   same points converged by dynamic gmin stepping at 3.0 and 3.6 V at all three corners, on the schematic and the
+   extracted core (single operating points, scratch runs). At 1000 the extracted core at typ and 3.0 V still needed
+   the fallback. With the node shunt of the next entry as well, supply starts from the idle point at its own test
+   voltage and releases the oscillators at 20 us (ext-1 at typ).
+
 Operating point of the pulling bench
    The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first
    reset (alterparam and reset before the run of oscillator A alone) at every corner, in gmin and source stepping
@@ -285,6 +291,28 @@ Operating point of the pulling bench
    Since the unselected capacitor is held at V_L (design review R24), every run of the bench reaches its operating
    point by dynamic gmin stepping, after each reset and at all three corners (pull-1, schematic). The bench turns
    off ngspice's transient fallback, so an operating point that fails stops the run with an error.
+
+   With the benches on the capacitance-only extraction of the core, the first operating point of pulling failed
+   again at typ: dynamic gmin, true gmin and source stepping all ended with NaN on every node, at itl1=5000, with
+   16.3 and 17.8 ohm or 10 ohm in the rails. slow_cold and fast_hot converged, and so did the schematic core at typ.
+   A capacitance changes no DC solution, and the two netlists differ only in the order of their devices, so the
+   outcome rests on the path that Newton takes. Single operating points (the deck up to its first ``op``, transient
+   fallback off) of every bench that holds the core, abort, bias_kick, conv_temp, conv_hum, idd, idle_op, noise,
+   pulling and supply at 3.0 and 3.6 V, at the three corners on both netlists, showed this: at itl1=5000, gmin 1e-13
+   failed idd and idle_op at typ on the extracted core and pulling at typ on the schematic core, gmin 1e-11 failed
+   supply at 3.6 V at typ on the extracted core, and the default gmin failed pulling at typ on the extracted core. A
+   nodeset of every node outside the core at its typ value let typ converge directly but broke slow_cold, and a
+   nodeset of the seven generator outputs did not mend typ. A shunt of 1 Tohm from every node to ground
+   (rshunt=1e12) with itl1=5000 and the default gmin converged all 60 points by dynamic gmin stepping, and the
+   configuration now sets it. It draws at most 3.6 pA at a node, a few nanoamperes in all, against currents of a
+   microampere and more in every row.
+
+Single-oscillator ratio short of its target
+   On the extracted core the one scaling of C_RH left the checked single-oscillator ratio at 1.000798 at typ and
+   1.000759 at fast_hot, 0.020 % and 0.024 % short of 1.001, so the bench failed its own 0.02 % check (ext-1). The
+   sensor pin's wiring and the period overhead do not scale with C_RH, and the extraction adds to the first. Where
+   the check is more than 0.005 % off, the bench now takes a secant step through its two runs of B alone and checks
+   the result with one more run.
 
 Layout
 ------
