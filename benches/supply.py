@@ -7,7 +7,7 @@ from measure.data import direct_operating_points, figure, read_columns
 from measure.edges import crossings, edge_ratio
 
 CYCLES = 16
-RELEASE = 20e-6
+RELEASE = 100e-6
 
 
 def ratio(path, vddd):

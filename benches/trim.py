@@ -81,11 +81,8 @@ def block_body():
         "iac_a 0 xcore_a.cref dc 0 ac 1",
         "iac_t 0 xcore_t.ct dc 0 ac 1",
         "",
-        "* A 1 C step moves I_T by 0.3 %, so the default reltol would blur the curve. Each operating point here",
-        "* comes from gmin stepping after a failed first Newton attempt. At the configuration's itl1 of 5000, set for",
-        "* the whole circuit, that attempt made a block run take 82 s, against 21 s with the same figures at",
-        "* ngspice's default of 100 (typ, sample 1).",
-        ".option reltol=1e-6 abstol=1e-15 vntol=1e-9 itl1=100",
+        "* A 1 C step moves I_T by 0.3 %, so the default reltol would blur the curve.",
+        ".option reltol=1e-6 abstol=1e-15 vntol=1e-9",
     ]
     start, stop, step = SWEEP
     control = [

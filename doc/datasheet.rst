@@ -155,16 +155,15 @@ same run.
 Results
 -------
 
-Where a bench holds the core, the core is the capacitance-only extraction of its drawn layout, and the generators and
-level shifters around it are schematics with estimated wire loads; the Source column says "extracted core" there.
-The other benches simulate the schematic leaves. A figure marked model comes from the real-number model with its
-parameters from block runs at that corner.
+Every figure below comes from the schematics with estimated wire loads. The benches simulate the schematic core, so
+nothing is extracted. A figure marked model comes from the real-number model with its parameters from block runs at that corner.
 Each cell is the worst value at that corner, over the samples where the row has them. The runs are named in the
 README.
 
 .. include:: rows.rst
 
-The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest.
+The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling row
+has no figure, because it is to be judged on the extracted core.
 
 Plots
 -----

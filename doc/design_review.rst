@@ -5,8 +5,7 @@ The plan was reviewed before any design work, by reading and hand calculation ag
 reading of the plan added R10 and R11, and a review of the first landing, with short runs on a copy, added R12 to
 R24. The table keeps each failing case with its fix and the bench that covers it.
 "Run" says whether that bench has been run on the present design, and where. The runs are those named in the
-README's results: sim-3 and pull-1 simulated the schematic core with its estimated wire loads, and ext-1 and CI-5 the
-capacitance-only extraction of the drawn core.
+README's results.
 
 .. list-table::
    :header-rows: 1
@@ -98,21 +97,17 @@ capacitance-only extraction of the drawn core.
        near-lock case.
      - high
      - The bench scales C_RH once from short runs of A alone and B alone, and fails unless one more run of B alone
-       gives a single-oscillator ratio within 0.02 % of 1.001. Where that run is more than 0.005 % off, a secant
-       step through the two runs of B alone and one more run follow.
+       gives a single-oscillator ratio within 0.02 % of 1.001.
      - pulling, every corner.
-     - pull-1 at every corner, within 15 ppm of 1.001 after the one step (schematic core). On the extracted core the
-       one step left typ and fast_hot 0.020 and 0.024 % short, and the secant step brought both within 3.1 ppm
-       (ext-1)
+     - pull-1 at every corner, within 15 ppm of 1.001 after the one step
    * - R11
      - Both oscillators share VDDA and VSS, and a comparator and latch pulse of about 100 uA in 10 ohm moves the
        other oscillator's threshold by more than the 200 ppm row allows, yet the bench had ideal rails.
      - medium
-     - The pulling bench feeds VDDA and VSS through 16.3 and 17.8 ohm, the drawn rails' largest totals at the
-       high-resistance corner (Layout), shared by both oscillators, the same in the coupled and single runs.
+     - The pulling bench feeds VDDA and VSS through 10 ohm each, the same in the coupled and single runs. The value is
+       an estimate until the core is drawn and its rail resistance is calculated.
      - pulling, every corner.
-     - ext-1 at every corner: 18.3 ppm at typ, 12.5 ppm at slow_cold and 33.4 ppm at fast_hot on the extracted core.
-       pull-1, on the schematic core with 10 ohm each: 15.7 to 36.6 ppm
+     - pull-1 at every corner: 15.7 to 36.6 ppm on the schematic core
    * - R12
      - Whole-circuit transients ran first-order steps, 5.6 times the timepoints of Gear-2 on the same slice, and no
        conversion finished.
@@ -143,19 +138,16 @@ capacitance-only extraction of the drawn core.
      - Since the unselected capacitor is held at V_L (R24), the idle circuit reaches its operating point by dynamic
        gmin stepping alone at every corner in both modes, with every capacitor within 0.1 uV of its V_L buffer and
        a ladder window of 0.70 to 0.91 V (idle_op through ``signoff sim``, sim-3). idd now starts from it and fails
-       on ngspice's transient fallback (signoff sim at typ, 20.7 uA, schematic). With itl1 5000 and a 1 Tohm shunt
-       at every node in the solver options, single operating points of every bench that holds the core converge by
-       dynamic gmin stepping at every corner, on the schematic and on the extracted core (Design failures,
-       operating point of the pulling bench). supply now starts from the idle point at 3.0 V and at 3.6 V and fails
-       on the transient fallback too (ext-1 at typ: 0.00078 %). Every run of pulling starts from this operating
-       point (pull-1, ext-1)
+       on ngspice's transient fallback (signoff sim at typ, 20.7 uA, schematic). supply runs at 37 C, where the
+       point needs the fallback at ff from 3.0 to 3.6 V and at tt for 3.0 V, so it still ramps VDDA from 0 V.
+       Every run of pulling starts from this operating point (pull-1)
    * - R15
      - Six conversions at the Gear-2 pace do not fit CI.
      - high
      - Cheaper whole-circuit runs, and a pulling bench that sets C_RH from short single-oscillator runs.
      - README CPU table.
-     - pulling takes 18.0 to 51.0 CPU-minutes a corner on the schematic core (pull-1) and 46 to 51 on the
-       extracted core (ext-1). The conversions are unchanged, so this stays open with R13
+     - pulling takes 18.0 to 51.0 CPU-minutes a corner (pull-1). The conversions are unchanged, so this stays
+       open with R13
    * - R16
      - The period overhead differs between the oscillators by up to 2731 ppm of the ratio.
      - medium
@@ -206,12 +198,11 @@ capacitance-only extraction of the drawn core.
      - At least 70 us of START high.
      - The abort bench at slow_cold (own rows ``release_abort_precharge`` and ``release_abort_first_half``). START
        aborts a temperature conversion 45 mV below osc A's V_H and stays high for 70 us.
-     - abort through ``signoff sim`` at slow_cold (sim-3): 0.85 mV and 0.47 %. On the extracted core the abort
-       comes 57.7 mV below V_H, and the figures are 2.70 mV and 0.53 % (ext-1)
+     - abort through ``signoff sim`` at slow_cold (sim-3): 0.85 mV and 0.47 %
    * - R24
      - The unselected capacitor has no DC path, which failed the operating point without the logic.
      - high
      - Hold the unselected capacitor at V_L through a switch.
      - The R14 runs and the conversions after a mode change.
-     - mode_sw holds the unselected capacitor at oscillator B's V_L buffer. The idle operating point converges
-       without the transient fallback (R14)
+     - mode_sw holds the unselected capacitor at oscillator B's V_L buffer. The idle operating point still needs
+       the transient fallback (R14)

@@ -280,8 +280,10 @@ Operating point of the idle circuit at fast_hot
    With the Newton iteration limit itl1 raised from 100 to 5000, each gmin step gets the iterations it needs, and the
    same points converged by dynamic gmin stepping at 3.0 and 3.6 V at all three corners, on the schematic and the
    extracted core (single operating points, scratch runs). At 1000 the extracted core at typ and 3.0 V still needed
-   the fallback. With the node shunt of the next entry as well, supply starts from the idle point at its own test
-   voltage and releases the oscillators at 20 us (ext-1 at typ).
+   the fallback. With the node shunt of the next entry as well, supply started from the idle point at its own test
+   voltage and released the oscillators at 20 us (ext-1 at typ, 0.00078 %; CI-5 at slow_cold, 0.0023 %). These
+   options and that supply deck came with the benches on the extracted core and were taken back with them (Whole
+   circuit on the extracted core, below), so supply still ramps VDDA from 0 V.
 
 Operating point of the pulling bench
    The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first
@@ -303,16 +305,29 @@ Operating point of the pulling bench
    supply at 3.6 V at typ on the extracted core, and the default gmin failed pulling at typ on the extracted core. A
    nodeset of every node outside the core at its typ value let typ converge directly but broke slow_cold, and a
    nodeset of the seven generator outputs did not mend typ. A shunt of 1 Tohm from every node to ground
-   (rshunt=1e12) with itl1=5000 and the default gmin converged all 60 points by dynamic gmin stepping, and the
-   configuration now sets it. It draws at most 3.6 pA at a node, a few nanoamperes in all, against currents of a
-   microampere and more in every row.
+   (rshunt=1e12) with itl1=5000 and the default gmin converged all 60 points by dynamic gmin stepping. It draws at
+   most 3.6 pA at a node, a few nanoamperes in all, against currents of a microampere and more in every row. The
+   configuration set both for the benches on the extracted core, and they were taken back with those benches.
 
 Single-oscillator ratio short of its target
    On the extracted core the one scaling of C_RH left the checked single-oscillator ratio at 1.000798 at typ and
    1.000759 at fast_hot, 0.020 % and 0.024 % short of 1.001, so the bench failed its own 0.02 % check (ext-1). The
-   sensor pin's wiring and the period overhead do not scale with C_RH, and the extraction adds to the first. Where
-   the check is more than 0.005 % off, the bench now takes a secant step through its two runs of B alone and checks
-   the result with one more run.
+   sensor pin's wiring and the period overhead do not scale with C_RH, and the extraction adds to the first. A
+   secant step through the two runs of B alone, where the check was more than 0.005 % off, brought typ and fast_hot
+   within 3.1 ppm of 1.001 (ext-1). The schematic core's one step stays within 15 ppm (pull-1), and the secant step
+   went back with the benches on the extracted core.
+
+Whole circuit on the extracted core
+   Every bench that holds the core was moved onto the capacitance-only extraction of the drawn core (commit 4de8bc2,
+   with the solver options, supply deck and secant step of the entries above, the drawn rails' 16.3 and 17.8 ohm in
+   the pulling bench, and thr_buf named for the trim's block run). The rows held where they were run to the end: pulling 18.3,
+   12.5 and 33.4 ppm at typ, slow_cold and fast_hot (ext-1) and 18.3, 7.0 and 33.4 ppm in CI-5, supply, idd,
+   idle_op, abort, bias_kick, model and trim at typ (ext-1). But each timepoint of the whole circuit cost about
+   twice as much at typ and fast_hot: the coupled pulling run took 34 CPU-minutes at typ against 14.4 on the
+   schematic core, supply 29 against 11.5 to 14, and when CI-5 was stopped no conversion had finished: the two at
+   typ had run 135 and 123 minutes and three of the four at the other corners 101 to 111, against 63 to 88 minutes
+   on the schematic core. One .ci/run would then pass CI's 120 minutes. The next commit took the change back, so the
+   benches simulate the schematic core again, and the extracted core stays open in the pending list.
 
 Layout
 ------

@@ -3,8 +3,8 @@ Layout
 
 The core is drawn in Magic by Tcl scripts in ``layout/``: one script for each leaf cell, one for the matched capacitor
 array of C_REF and C_T, and ``layout/trevik_core.tcl``, which places and wires them. The core has its own
-configuration of kind analog, ``signoff/trevik_core.toml``. Every bench of ``signoff/trevik.toml`` that holds the core
-simulates its capacitance-only extraction too, in place of the schematic core with its estimated wire loads.
+configuration of kind analog, ``signoff/trevik_core.toml``. The benches of ``signoff/trevik.toml`` still simulate the
+schematic core.
 
 Core
 ----
@@ -78,9 +78,7 @@ cells are not included.
      - 7.6 to 11.4 ohm
 
 At the high-resistance corner (0.103 ohm/sq, 20 ohm per cut) the totals reach 16.3 ohm on VDDA and 17.8 ohm on VSS.
-The capacitance-only extraction holds no resistance, so the pulling bench feeds the core through these two largest
-totals, one in each supply and shared by both oscillators. Inside the core each oscillator has rails of its own, so
-this overstates the coupling.
+The pulling bench still feeds the core through its 10 ohm estimate in each supply.
 
 Capacitor array
 ---------------
@@ -134,11 +132,10 @@ run outside CI. In CI the array is checked as part of the core.
 
 Note that the extracted wiring of each capacitor net is about 398 fF, against the 40 fF that the schematic core
 carries as its estimated wire load on cref and ct. Both nets carry the same load, so the temperature-mode ratio does
-not move, but each oscillator runs about 1.3 % slower than the schematic core. The benches simulate this wiring, and
-the model reads each capacitance from the netlist that it runs.
+not move, but each oscillator runs about 1.3 % slower than the schematic core.
 
-Not done yet: no resistance extraction of the core was run, so the coupling over the rails is simulated only through
-the two shared resistances of the pulling bench, and the antenna and fill checks were not run.
+Not done yet: the coupling over the rails is beyond Magic's model and was not estimated, and the antenna and fill
+checks were not run.
 
 Leaf cells
 ----------

@@ -17,9 +17,6 @@ END = "<!-- end of rows -->"
 SOURCE = re.compile(r"\(([^()]*)\)(?:, reported)?$")
 # rows whose description names no source
 SOURCES = {"flow_*": "OpenROAD flow", "layout_*": "drawn core", "leaf_*": "drawn leaves"}
-INCLUDE = re.compile(r"^\.include\s+(\S+)", re.MULTILINE)
-INSTANCE = re.compile(r"^x\S*\s.*\btrevik_core\s*$", re.MULTILINE | re.IGNORECASE)
-CORE_FILES = ("spice/trevik_core.spice", "spice/trevik.spice")
 
 
 class RowError(Exception):
@@ -42,39 +39,6 @@ def pending_reasons():
     return reasons
 
 
-def deck_holds_core(deck, seen=()):
-    """Whether a deck, or a file that it includes, includes or instantiates the core."""
-    text = deck.read_text()
-    if INSTANCE.search(text):
-        return True
-    for name in INCLUDE.findall(text):
-        path = Path(name.replace("$ROOT", str(ROOT)))
-        path = path if path.is_absolute() else deck.parent / path
-        if any(path.as_posix().endswith(core) for core in CORE_FILES):
-            return True
-        if path.suffix == ".inc" and path not in seen and deck_holds_core(path, seen + (path,)):
-            return True
-    return False
-
-
-def core_benches():
-    """The benches of the whole circuit's configuration that simulate the core."""
-    benches = tomllib.loads(CONFIGURATION[1].read_text()).get("bench", [])
-    held = set()
-    for bench in benches:
-        if "deck" in bench:
-            if deck_holds_core(ROOT / bench["deck"]):
-                held.add(bench["name"])
-        elif "trevik_core" in bench.get("cell", []):
-            held.add(bench["name"])
-    return held
-
-
-def core_extracted(folder):
-    """signoff keeps the extracted core's netlist as netlists/trevik_core.spice, and a schematic's with .schematic."""
-    return (Path(folder) / "netlists" / "trevik_core.spice").is_file()
-
-
 def read_values(runs):
     """Every value of every run, by row and corner, with the run that made it."""
     values = defaultdict(lambda: defaultdict(list))
@@ -91,17 +55,8 @@ def read_values(runs):
                     number = float(entry["value"])
                 except ValueError:
                     raise RowError(f"{path}: '{entry['value']}' is not a number") from None
-                values[entry["row"]][corner].append((number, run, netlist_of(entry, folder)))
+                values[entry["row"]][corner].append((number, run, entry["netlist"]))
     return values
-
-
-def netlist_of(entry, folder):
-    """signoff labels a row by the cell that it names; a row of a bench that holds the extracted core names none."""
-    row = ROWS.get(entry["row"], {})
-    bench = row.get("figure", "").split(".")[0]
-    if entry["netlist"] == "schematic" and bench in CORE_BENCHES and core_extracted(folder):
-        return "extracted core"
-    return entry["netlist"]
 
 
 def worst(row, entries):
@@ -169,8 +124,6 @@ def table_rows(runs):
     return lines
 
 
-ROWS = {row["name"]: row for row in rows_of_configuration()}
-CORE_BENCHES = core_benches()
 HEADER = ["Row", "Limit", "slow_cold", "typ", "fast_hot", "Source", "Run", "Status"]
 
 

@@ -83,13 +83,7 @@ conversion timing, the trim and the noise estimate.
 The run:
 
 - sim-3: `signoff sim signoff/trevik.toml BENCH` of every bench at the corners of its rows, on the circuits of this
-  commit (ptat_gen with its 22.6/10 um mirror pair) with the schematic core and its estimated wire loads, before
-  the benches took the extracted core, at the solver options of that time (without itl1 and the node shunt).
-- ext-1: `signoff sim signoff/trevik.toml BENCH --corner CORNER`, one bench at one corner a run, on the extracted
-  core with the solver options of this commit: idle_op, idd, abort, supply, conv_hum, model, bias_kick, noise and
-  trim at typ, abort at slow_cold, trim_corner at its two corners, and pulling at every corner (slow_cold on the
-  bench before its secant step was added, typ and fast_hot with it). The first pulling runs at typ and fast_hot,
-  stopped after their check run, gave the single-oscillator ratios in Design failures. The table is written from
+  commit (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options. The table is written from
   the runs' `values.csv` by `doc/rows.py`.
 - CI-4: the clean-clone `.ci/run` of commit c5a9d5f, beside the locked limits. Every figure it made equals the
   table's, and it ran the trim's samples at typ alone.
@@ -97,6 +91,13 @@ The run:
   counts quoted under CPU time.
 - pull-1: `signoff sim signoff/trevik.toml pulling` at each corner on the bench of commit 37b0109 (run folders
   pulling/typ2, pulling/slow_cold2 and pulling/fast_hot1), with the sign-off solver options.
+- ext-1: `signoff sim signoff/trevik.toml BENCH --corner CORNER`, one bench at one corner a run, on commit 4de8bc2,
+  whose benches simulated the capacitance-only extraction of the drawn core: idle_op, idd, abort, supply, model,
+  bias_kick, noise and trim at typ, abort at slow_cold, trim_corner, and pulling at every corner. A conv_hum run at
+  typ was stopped unfinished after 88 CPU-minutes. That commit was taken back for its CI time (Design failures,
+  whole circuit on the extracted core), and none of its figures is in the table.
+- CI-5: the clean-clone `.ci/run` of commit 4de8bc2, stopped unfinished while its conversions ran; its pulling and
+  supply runs had ended.
 
 At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA, and the ladder gives V_H = 1.298 V and
 V_L = 0.501 V (model bench block runs, sim-3). At the corner's own temperature the temperature-mode ratio is 0.714 at
@@ -110,29 +111,26 @@ cause, the diagnosis and every solver trial.
 ### CPU time
 
 Each run is one single-thread ngspice process. The times are each process's CPU time, or ngspice's own count of its
-elapsed time, measured with up to eight runs at once on 8 cores, in sim-3 on the schematic core or in ext-1 on the
-extracted core, as each cell says.
+elapsed time, measured in sim-3 with up to eight runs at once on 8 cores.
 
-| Bench | Runs in CI | CPU time of one run | CI budget (`minutes`) |
+| Bench | Runs in CI | CPU time of one run (sim-3) | CI budget (`minutes`) |
 |---|---|---|---|
-| conv_temp, conv_hum | 6 | schematic core (sim-3): 64 and 66 min at typ, 81 and 88 min at slow_cold, 69 and 63 min at fast_hot (temperature mode first), and 2.5 to 5.5 min of block runs in the post for the model's code | 150 |
-| model | 3 | 23 min at typ (ext-1: 6 min of block runs, two 16-cycle transistor runs of 8.6 and 8.4 min, 39,000 and 41,000 timepoints); 10.6 to 16.8 min a corner on the schematic core (sim-3) | 60 |
-| supply | 3 | 28.9 min at typ (ext-1, two 1.06 ms runs from the idle operating point) | 60 |
-| idd | 1 | 13.1 min (ext-1, two 0.44 ms runs from the idle operating point) | 30 |
-| abort | 1 (slow_cold) | 5.0 min (ext-1) | 15 |
-| bias_kick | 3 | 4.7 min at typ (ext-1, two 160 us runs) | 15 |
-| pulling | 3 | 48 min at typ, 51 min at slow_cold, 46 min at fast_hot (ext-1). Each single-oscillator run takes 2.6 to 3.7 min and 12,000 to 18,200 timepoints, the coupled run 33 to 40 min and 182,000 to 193,000 timepoints | 90 |
-| trim | 20 samples | about 40 s a sample (ext-1, two block runs of 17 to 20 s) | 5 |
+| conv_temp, conv_hum | 6 | 64 and 66 min at typ, 81 and 88 min at slow_cold, 69 and 63 min at fast_hot (temperature mode first), and 2.5 to 5.5 min of block runs in the post for the model's code | 120 |
+| model | 3 | 10.6 min at typ, 16.8 min at slow_cold, 11.3 min at fast_hot (two 16-cycle transistor runs of 4 to 6 min each, 34,000 to 38,000 timepoints) | 40 |
+| supply | 3 | 11.5 to 14.0 min (two 1.14 ms runs) | 60 |
+| idd | 1 | 4.0 min (two 0.44 ms runs from the idle operating point, scratch run) | 30 |
+| abort | 1 (slow_cold) | 2.8 min | 10 |
+| bias_kick | 3 | 1.6 min at typ, 2.5 min at slow_cold, 1.7 min at fast_hot (two 160 us runs, scratch runs) | 8 |
+| pulling | 3 | 19.0 min at typ, 51.0 min at slow_cold, 18.0 min at fast_hot (pull-1). Each single-oscillator run takes 0.9 to 3.4 min and 10,800 to 16,600 timepoints, the coupled run 14.4 to 41.8 min and 158,000 to 180,000 timepoints | 75 |
+| trim | 20 samples | 20 to 30 s a sample | 5 |
 | trim_corner | 2 | about 20 s | 5 |
-| gen_temp, startup, buf_stb, levels | 3 each | 1 to 10 s (sim-3) | 5 to 10 |
-| noise | 3 | 2.1 min at typ (ext-1) | 10 |
-| idle_op | 3 | 47 s at typ (ext-1) | 5 |
+| gen_temp, startup, buf_stb, levels, noise, idle_op | 3 each | 1 to 10 s | 5 to 10 |
 | gen_mismatch | 20 samples | 0.7 to 1.3 s | 5 |
 | logic | 1 | 16 to 22 s | 3 |
 | flow | 1 | 2.8 CPU-minutes on 2 cores | 15 |
 | rules | 1 | under 2 s with the array's Magic run | 2 |
 | fault startup_kick_source | 3 | about 10 s | |
-| fault ptat_mirror_area | 20 samples | about 40 s a sample, as trim (ext-1) | |
+| fault ptat_mirror_area | 20 samples | 20 to 30 s a sample | |
 | faults logic_gray_swap, cap_array_channel | 1 each | under 30 s | |
 
 The clean-clone `.ci/run` of commit c5a9d5f (CI-4) took 105 minutes on 8 cores and 560 CPU-minutes, three quarters
@@ -146,10 +144,9 @@ because the tight trtol that keeps the kit's sg13_hv model out of its NaN is wha
 The core is drawn in Magic (`layout/trevik_core.tcl`): the common-centroid array of C_REF and C_T with its ring of
 dummies above, and the two oscillators' leaf cells below, A left of the centre line and B right of it. It is
 821.1 x 350.2 um. `signoff run signoff/trevik_core.toml` checks it with the kit's DRC deck, netgen LVS against the
-schematic core and a capacitance-only extraction, and simulates the idle operating point on the extracted core. Every
-bench of `signoff/trevik.toml` that holds the core simulates the same extraction, in place of the schematic core with
-its estimated wire loads. The layout notes in `doc/` give the checks and the supply resistance. The picture is made
-by `make core-png`.
+schematic core and a capacitance-only extraction, and simulates the idle operating point on the extracted core. The
+benches of `signoff/trevik.toml` still simulate the schematic core. The layout notes in `doc/` give the checks and
+the supply resistance. The picture is made by `make core-png`.
 
 ![trevik_core layout](doc/trevik_core.png)
 
@@ -222,23 +219,17 @@ are in the Trevik datasheet, in `doc/`.
 
 ## Notes
 
-- The extracted core carries about 398 fF of wiring on each of cref and ct, against the 40 fF estimate of the
-  schematic core (Layout). The model and the trim read each capacitance from the netlist that they run, so they
-  follow it.
+- Every figure above comes from the schematics with estimated wire loads. The drawn capacitor array carries about
+  398 fF of wiring on each of cref and ct, against the 40 fF estimate of the schematic core (Layout).
 - The idle circuit reaches its DC operating point by dynamic gmin stepping alone, at every corner in both modes
-  (idle_op, design review R14), given the solver options' itl1 of 5000 and 1 Tohm shunt at every node (Design
-  failures, operating point of the pulling bench). idd and supply start from it, and their post scripts fail the
-  bench if the log shows ngspice's transient fallback. supply runs at 37 C with VDDA at its test voltage from the
-  start and releases the oscillators at 20 us.
+  (idle_op, design review R14). idd starts from it, and its post script fails the bench if the log shows
+  ngspice's transient fallback. supply runs at 37 C, where the point converges only through that fallback at ff
+  (3.0 to 3.6 V) and at tt for 3.0 V, so supply still ramps VDDA from 0 V and releases the oscillators at 100 us.
 - The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
   the cell.
-- The pulling bench starts each of its runs from the idle operating point and releases the oscillators at 2 us.
+- The pulling bench starts each of its four runs from the idle operating point and releases the oscillators at 2 us.
   Runs of A alone and of B alone give each period from six cycles after the first, C_RH is scaled once to put
-  T_B/T_A at 1.001, and one more run of B alone checks it. Where that check is more than 0.005 % off, a secant step
-  through the two runs of B alone sets C_RH again and one more run checks it. The coupled run then lasts 64 cycles
-  of B. The bench fails unless the checked single-oscillator ratio is within 0.02 % of 1.001. Both oscillators
-  return through 16.3 ohm in VDDA and 17.8 ohm in VSS, the drawn rails' largest totals, shared by both (Layout),
-  which overstates the coupling. On the extracted core the pulling error is 18.3 ppm at typ, 12.5 ppm at slow_cold
-  and 33.4 ppm at fast_hot (ext-1). On the schematic core with 10 ohm in each rail it was 24.4 ppm at typ, 15.7 ppm
-  at slow_cold and 36.6 ppm at fast_hot (pull-1).
+  T_B/T_A at 1.001, and one more run of B alone checks it. The coupled run then lasts 64 cycles of B. The bench fails
+  unless the checked single-oscillator ratio is within 0.02 % of 1.001. On the schematic core, with 10 ohm in each
+  rail, the pulling error is 24.4 ppm at typ, 15.7 ppm at slow_cold and 36.6 ppm at fast_hot (pull-1).
 - What is not built yet, and every figure still missed, is listed in `signoff/pending`.
