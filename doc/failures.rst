@@ -311,23 +311,26 @@ Operating point of the pulling bench
 
 Single-oscillator ratio short of its target
    On the extracted core the one scaling of C_RH left the checked single-oscillator ratio at 1.000798 at typ and
-   1.000759 at fast_hot, 0.020 % and 0.024 % short of 1.001, so the bench failed its own 0.02 % check (ext-1). The
-   sensor pin's wiring and the period overhead do not scale with C_RH, and the extraction adds to the first. A
-   secant step through the two runs of B alone, where the check was more than 0.005 % off, brought typ and fast_hot
-   within 3.1 ppm of 1.001 (ext-1). The schematic core's one step stays within 15 ppm (pull-1), and the secant step
-   went back with the benches on the extracted core.
+   1.000759 at fast_hot, 0.020 % and 0.024 % short of 1.001, outside the bench's own 0.02 % check (ext-1, runs
+   stopped after their check run, before the post). The sensor pin's wiring and the period overhead do not scale with
+   C_RH, and the extraction adds to the first. A secant step through the two runs of B alone, where the check was
+   more than 0.005 % off, brought typ and fast_hot within 3.1 ppm of 1.001 (ext-1). The schematic core's one step
+   stays within 15 ppm (pull-1), and the secant step went back with the benches on the extracted core.
 
 Whole circuit on the extracted core
    Every bench that holds the core was moved onto the capacitance-only extraction of the drawn core (commit 4de8bc2,
-   with the solver options, supply deck and secant step of the entries above, the drawn rails' 16.3 and 17.8 ohm in
-   the pulling bench, and thr_buf named for the trim's block run). The rows held where they were run to the end: pulling 18.3,
-   12.5 and 33.4 ppm at typ, slow_cold and fast_hot (ext-1) and 18.3, 7.0 and 33.4 ppm in CI-5, supply, idd,
-   idle_op, abort, bias_kick, model and trim at typ (ext-1). But each timepoint of the whole circuit cost about
-   twice as much at typ and fast_hot: the coupled pulling run took 34 CPU-minutes at typ against 14.4 on the
-   schematic core, supply 29 against 11.5 to 14, and when CI-5 was stopped no conversion had finished: the two at
-   typ had run 135 and 123 minutes and three of the four at the other corners 101 to 111, against 63 to 88 minutes
-   on the schematic core. One .ci/run would then pass CI's 120 minutes. The next commit took the change back, so the
-   benches simulate the schematic core again, and the extracted core stays open in the pending list.
+   with the solver options, supply deck and secant step of the entries above and the drawn rails' 16.3 and 17.8 ohm
+   in the pulling bench). The trim's block run, which holds four threshold buffers of its own, first stopped on an
+   unknown subcircuit thr_buf, since the extracted core is flat, so the trim benches named thr_buf too. At itl1 5000
+   each of its block runs took 82 s against 21 s at ngspice's default of 100 with the same figures, so the trim deck
+   set itl1=100 itself. The rows held where they were run to the end: pulling 18.3, 12.5 and 33.4 ppm at typ,
+   slow_cold and fast_hot (ext-1) and 18.3, 7.0 and 33.4 ppm in CI-5, supply, idd, idle_op, abort, bias_kick, model
+   and trim at typ (ext-1). But each timepoint of the whole circuit cost about twice as much at typ and fast_hot: the
+   coupled pulling run took 34 CPU-minutes at typ against 14.4 on the schematic core, supply 29 against 11.5 to 14,
+   and when CI-5 was stopped no conversion had finished: the two at typ had run 135 and 123 minutes and three of the
+   four at the other corners 101 to 111, against 63 to 88 minutes on the schematic core. One .ci/run would then pass
+   CI's 120 minutes. The next commit took the change back, so the benches simulate the schematic core again, and the
+   extracted core stays open in the pending list.
 
 Layout
 ------
