@@ -4,6 +4,7 @@ import re
 import resource
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -69,16 +70,17 @@ class Simulator:
         deck = self.folder / f"{name}.sp"
         log = self.folder / f"{name}.log"
         deck.write_text(text)
-        before = resource.getrusage(resource.RUSAGE_CHILDREN)
         with log.open("w") as output:
-            result = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
-                                    stderr=subprocess.STDOUT, check=False)
-        after = resource.getrusage(resource.RUSAGE_CHILDREN)
-        self.cpu[name] = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=self.folder, stdout=output,
+                                       stderr=subprocess.STDOUT)
+            # waited for by its own process id, so that runs made at once each get their own CPU time
+            _, status, usage = os.wait4(process.pid, 0)
+            process.returncode = os.waitstatus_to_exitcode(status)
+        self.cpu[name] = usage.ru_utime + usage.ru_stime
 
         record = log.read_text(errors="replace")
-        if result.returncode != 0:
-            raise MeasureError(f"{log}: ngspice ended with exit status {result.returncode}")
+        if process.returncode != 0:
+            raise MeasureError(f"{log}: ngspice ended with exit status {process.returncode}")
         failure = FAILURES.search(record)
         if failure:
             line = record[record.rfind("\n", 0, failure.start()) + 1:].split("\n", 1)[0]
@@ -210,24 +212,27 @@ def overhead_run(simulator, side, current, capacitance, window):
 
 def block_runs(simulator):
     """Every block run at the corner, returning the model's values and tables and the figures to print."""
-    caps = capacitances(simulator)
-    values = bias(simulator)
+    # Runs that do not need each other's results are made at once, each its own single-thread ngspice process.
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        caps_run, bias_run = pool.submit(capacitances, simulator), pool.submit(bias, simulator)
+        caps, values = caps_run.result(), bias_run.result()
     values["c_a"] = caps["c_a"]
     values["c_b_temp"] = caps["c_b_temp"]
     # the sensor is outside the core, so the pin adds the core's own capacitance at CRH to it
     values["c_b_hum"] = sensor(HUMIDITY) + caps["crh_pin"]
 
     operating = {"a": [values["i_a"]], "b": [values["i_b_temp"], values["i_b_hum"]]}
-    tables, windows = {}, {}
+    jobs = []
     for side in "ab":
         capacitance = values[f"c_{side}" if side == "a" else "c_b_temp"]
         window = values[f"vh_{side}"] - values[f"vl_{side}"]
-        rows = []
-        for current in table_currents(operating[side]):
-            seconds, own_window = overhead_run(simulator, side, current, capacitance, window)
-            rows.append((current, seconds))
-            windows[(side, current)] = own_window
-        tables[f"overhead_{side}"] = rows
+        jobs += [(side, current, capacitance, window) for current in table_currents(operating[side])]
+    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+        results = list(pool.map(lambda job: overhead_run(simulator, *job), jobs))
+    tables, windows = {f"overhead_{side}": [] for side in "ab"}, {}
+    for (side, current, _, _), (seconds, own_window) in zip(jobs, results):
+        tables[f"overhead_{side}"].append((current, seconds))
+        windows[(side, current)] = own_window
 
     figures = {
         "i_a_ua": 1e6 * values["i_a"],

@@ -1,5 +1,8 @@
 noise: current noise at the oscillator inputs and voltage noise of osc A's threshold followers
 
+* ngspice runs no .noise under KLU, which the configuration sets for the other analyses
+.option sparse
+
 * SUPPLY
 vdda vdda 0 dc {vdd}
 

@@ -205,6 +205,28 @@ Solver stalled at comparator decisions
    ``reltol=1e-4 trtol=0.3 xtrtol=0.3`` it had not finished after 60 CPU-minutes and was stopped, and under
    ``trtol=0.03 xtrtol=0.03`` it ran through in 57 CPU-minutes.
 
+Conversions a third slower at slow_cold
+   The conversions took 81 and 88 CPU-minutes at slow_cold against 64 and 66 at typ (sim-3). Slices of the first
+   1.2 ms of conv_hum, the configuration's decks run by hand with ``rusage all`` (slice-1), showed the same load
+   time at both corners, 430 s, and about as many timepoints, 61,869 at slow_cold and 63,756 at typ; but Sparse 1.3
+   spent 181 s factoring the matrix at slow_cold against 48 s at typ, 674 s of analysis in all against 528 s.
+   Under KLU the same slices factored in 41 s at both corners, with 61,907 and 63,797 timepoints, and took 491 and
+   499 s. The configuration now sets ``klu``, and the noise deck sets Sparse 1.3 for itself, since ngspice refuses
+   .noise under KLU.
+
+   Where a decision's timepoints go, from the same kind of slice of conv_temp at typ under the sign-off options
+   (1.2 ms, 102 output edges, 63,076 timepoints of which 18,251 were rejected; on a 140 us slice itl4 30 and 100
+   left the count unchanged, so the truncation check rejects them, not Newton):
+   of about 930 timepoints around each pair of near-coincident decisions of the two oscillators, 224 fall in the
+   270 ns before the output edges, while the comparator's first stage swings through its linear range, 64 in the
+   60 ns of the edges themselves, 407 in the microsecond after them, while the capacitor comes back through the
+   threshold and the comparator and the latch's stacked nodes settle, and 170 on the ramps, at the 200 ns step cap.
+   The nodes with the largest third difference of voltage there are the comparators' first-stage outputs, s and r,
+   and the internal gate and junction nodes of the latch and drive transistors. Loosening the truncation check
+   for those small nodes broke the run: chgtol 1e-13 stopped at the second decision (132.5 us), 1e-12 at the first
+   (111.0 us). trtol 0.05 saved 13 % of the timepoints and a 1 us step cap 6 %, abstol 1e-11 nothing; none of these
+   is used.
+
 Idle current above the running current
    With START high the precharge ties each sense node to V_L, so the low comparator sits at its trip point and its
    output inverter conducts. The idle current was 26.7 uA at typ against 20.7 uA while converting (idd, schematic).
