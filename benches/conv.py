@@ -30,7 +30,7 @@ def model_code(folder, vddd, mode):
     header.write_text("\n".join(deck[1:deck.index(NETLIST)]) + "\n")
 
     simulator = Simulator(folder=folder, header=header, netlist=folder / "cells.spice", vddd=vddd)
-    values, tables, _ = block_runs(simulator)
+    values, tables, _ = block_runs(simulator, at_once=6)
     params = folder / "model_params.txt"
     write_params(params, values, tables, os.environ.get("SIGNOFF_CORNER", "an unnamed corner"))
     model = Model(folder, ROOT / "model" / "trevik_analog.sv")

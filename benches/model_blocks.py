@@ -210,10 +210,14 @@ def overhead_run(simulator, side, current, capacitance, window):
     return overhead(steady, capacitance, low, high, current), high - low
 
 
-def block_runs(simulator):
-    """Every block run at the corner, returning the model's values and tables and the figures to print."""
-    # Runs that do not need each other's results are made at once, each its own single-thread ngspice process.
-    with ThreadPoolExecutor(max_workers=2) as pool:
+def block_runs(simulator, at_once=1):
+    """Every block run at the corner, returning the model's values and tables and the figures to print.
+
+    With at_once above 1, up to that many runs that do not need each other's results are made together, each its
+    own single-thread ngspice process. A conversion's post script does so, since it is the end of its bench; the
+    model bench runs them one at a time beside the conversions that run in the other workers.
+    """
+    with ThreadPoolExecutor(max_workers=min(2, at_once)) as pool:
         caps_run, bias_run = pool.submit(capacitances, simulator), pool.submit(bias, simulator)
         caps, values = caps_run.result(), bias_run.result()
     values["c_a"] = caps["c_a"]
@@ -227,7 +231,7 @@ def block_runs(simulator):
         capacitance = values[f"c_{side}" if side == "a" else "c_b_temp"]
         window = values[f"vh_{side}"] - values[f"vl_{side}"]
         jobs += [(side, current, capacitance, window) for current in table_currents(operating[side])]
-    with ThreadPoolExecutor(max_workers=len(jobs)) as pool:
+    with ThreadPoolExecutor(max_workers=min(len(jobs), at_once)) as pool:
         results = list(pool.map(lambda job: overhead_run(simulator, *job), jobs))
     tables, windows = {f"overhead_{side}": [] for side in "ab"}, {}
     for (side, current, _, _), (seconds, own_window) in zip(jobs, results):

@@ -83,6 +83,9 @@ def block_body():
         "",
         "* A 1 C step moves I_T by 0.3 %, so the default reltol would blur the curve.",
         ".option reltol=1e-6 abstol=1e-15 vntol=1e-9",
+        "* Under KLU, which the configuration sets, the sweep prints a singular-matrix warning at a resistor's or a",
+        "* buffer's internal node, and the block run counts any such warning as a failure, so it factors with Sparse 1.3.",
+        ".option sparse",
     ]
     start, stop, step = SWEEP
     control = [

@@ -191,7 +191,7 @@ README's results.
      - high
      - An explicit trtol in the ``[spice]`` options.
      - pulling, supply, idd and model at every corner.
-     - The ``[spice]`` options set ``trtol=0.03 xtrtol=0.03``, so every deck runs at one setting
+     - The ``[spice]`` options set ``trtol=0.03 xtrtol=0.03`` (and ``klu``), so every deck runs at one setting
    * - R23
      - 50 us of START high is too short after an abort near V_H at slow_cold.
      - medium

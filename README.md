@@ -105,7 +105,8 @@ slow_cold, 1.0006 at typ and 1.327 at fast_hot (model bench transistor runs, sim
 
 Each oscillator's rail-to-rail logic edge is where the solver used to stop: the kit's sg13_hv model keeps its
 substrate network on and has no Newton limiting, so a step across a latch edge could leave NaN behind. Every deck
-now runs Gear-2 with trtol 0.03, which shortens the steps ahead of each edge. The design failures note has the
+now runs Gear-2 with trtol 0.03, which shortens the steps ahead of each edge, and factors its matrix with KLU,
+which at slow_cold takes a quarter of the time that Sparse 1.3 took (slice-1). The design failures note has the
 cause, the diagnosis and every solver trial.
 
 ### CPU time
