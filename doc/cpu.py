@@ -16,16 +16,15 @@ from pathlib import Path
 
 ELAPSED = re.compile(r"^Total elapsed time \(seconds\) = ([0-9.eE+-]+)", re.MULTILINE)
 COMMAND_CPU = re.compile(r"^cpu (?!python)[^:]+: ([0-9.]+) s", re.MULTILINE)
-POINTS = re.compile(r"^Transient timepoints = (\d+)", re.MULTILINE)
 
 
 def run_times(folder):
-    """(CPU seconds or None, timepoints, wall seconds) of one run folder, or None where it has no log."""
+    """(CPU seconds or None, wall seconds) of one run folder, or None where it has no log."""
     logs = [folder / name for name in ("run.log", "command.log", "post.log") if (folder / name).exists()]
     commands = [folder / name for name in ("run.log.cmd", "command.log.cmd") if (folder / name).exists()]
     if not logs or not commands:
         return None
-    seconds, points, printed = 0.0, 0, False
+    seconds, printed = 0.0, False
     for log in logs:
         text = log.read_text(errors="replace")
         elapsed = ELAPSED.findall(text)
@@ -33,10 +32,9 @@ def run_times(folder):
         printed = printed or bool(elapsed or spent)
         seconds += float(elapsed[-1]) if elapsed else 0.0
         seconds += sum(float(value) for value in spent)
-        points += sum(int(value) for value in POINTS.findall(text))
     start = min(path.stat().st_mtime for path in commands)
     end = max(path.stat().st_mtime for path in folder.iterdir())
-    return (seconds if printed else None), points, end - start
+    return (seconds if printed else None), end - start
 
 
 def main(root):
@@ -50,15 +48,18 @@ def main(root):
             unread.append(folder.relative_to(spec))
         else:
             table[folder.parent.name].append((folder.name, *times))
-    print("| Bench | Runs | CPU minutes of each run | Timepoints | Wall minutes, longest run |")
-    print("|---|---|---|---|---|")
+    print("| Bench | Runs | CPU minutes of each run | Wall minutes, longest run |")
+    print("|---|---|---|---|")
     total = 0.0
-    for bench, runs in sorted(table.items(), key=lambda item: -max(run[3] for run in item[1])):
-        cpu = ", ".join(f"{name} {seconds / 60:.1f}" for name, seconds, _, _ in runs if seconds is not None)
-        points = sum(run[2] for run in runs)
-        print(f"| {bench} | {len(runs)} | {cpu or 'not printed by the run'} | {points or ''} "
-              f"| {max(run[3] for run in runs) / 60:.1f} |")
-        total += sum(run[1] for run in runs if run[1] is not None)
+    for bench, runs in sorted(table.items(), key=lambda item: -max(run[2] for run in item[1])):
+        printed = [(name, seconds) for name, seconds, _ in runs if seconds is not None]
+        if len(printed) > 4:
+            spent = sorted(seconds for _, seconds in printed)
+            cpu = f"{spent[0] / 60:.1f} to {spent[-1] / 60:.1f} each"
+        else:
+            cpu = ", ".join(f"{name} {seconds / 60:.1f}" for name, seconds in printed)
+        print(f"| {bench} | {len(runs)} | {cpu or 'not printed by the run'} | {max(run[2] for run in runs) / 60:.1f} |")
+        total += sum(seconds for _, seconds in printed)
     print(f"\ntotal: {total / 60:.1f} CPU-minutes printed by {sum(map(len, table.values()))} runs")
     for folder in unread:
         print(f"unread: {folder} has no log")

@@ -354,6 +354,31 @@ Whole circuit on the extracted core
    CI's 120 minutes. The next commit took the change back, so the benches simulate the schematic core again, and the
    extracted core stays open in the pending list.
 
+   That comparison set runs made with eight at once in CI-5 against runs of sim-3, which shared the machine with
+   fewer, and a full machine alone slows every run about one and a half times (next entry). Side by side, with the
+   same options (itl1 5000, rshunt 1e12) and the same load, the first 140 us of conv_temp at typ took 66.9 s and
+   5,183 timepoints on the extracted core against 57.1 s and 4,539 on the schematic core, 17 % more, and 65.8 s
+   against 56.6 s under KLU (x-1, the trial's decks run by hand, eight processes on the machine). The slice holds the
+   operating point, the precharge and two decisions, so it is no measure of a whole conversion, but it does not show
+   twice the cost.
+
+Runs slower on a full machine
+   A 140 us slice of conv_temp at typ took 37.2 s of analysis with three processes on the machine (slice-1) and, with
+   the trial's itl1 and rshunt added, 57.1 s with eight (x-1), and a 300 us slice of supply took 185.5 s for 12,032
+   timepoints with ten, 15.4 ms a timepoint, where a 1.2 ms conversion slice alone had taken 6.8 ms (slice-1). CI
+   runs eight at once from start to end, so every CPU time measured with fewer (sim-3) is short of what CI sees. In
+   CI-6 (the clean-clone .ci/run of commit 6ccbcde, under KLU) supply took 21.3 to 28.7 minutes against 11.5 to 14.0
+   in sim-3, idd 9.7 against 4.0, model 25.8 to 29.8 against 10.6 to 16.8, and conv_temp at typ was stopped by its
+   own 120-minute limit, against 64 minutes in sim-3. The five other conversions had run 82 to 112 minutes when CI-6
+   was stopped, so that one .ci/run would have passed two hours.
+
+Trim block run voided by KLU's warning
+   Under KLU every trim sample and both trim_corner runs failed in CI-6: the block run's DC sweep printed 'Warning:
+   singular matrix' at a resistor's internal node (xref.xrh, xptat.xrc) or at the noise node of a buffer transistor,
+   and the block run counts any singular-matrix line as a failure. Other decks print the same warning during their
+   operating point and go on to the same figures. The trim deck now factors with Sparse 1.3 itself, and the trim at
+   typ with its 20 samples and trim_corner gave 0.158 C, 4.58 % and 0.078 C, as in sim-3 (klu-1).
+
 Layout
 ------
 

@@ -83,8 +83,8 @@ conversion timing, the trim and the noise estimate.
 The run:
 
 - sim-3: `signoff sim signoff/trevik.toml BENCH` of every bench at the corners of its rows, on the circuits of this
-  commit (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options. The table is written from
-  the runs' `values.csv` by `doc/rows.py`.
+  commit (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options of the time (Sparse 1.3, before
+  `klu`). The table is written from the runs' `values.csv` by `doc/rows.py`.
 - CI-4: the clean-clone `.ci/run` of commit c5a9d5f, beside the locked limits. Every figure it made equals the
   table's, and it ran the trim's samples at typ alone.
 - CI-2: the clean-clone `.ci/run` of commit e5b5dc6, an earlier circuit, whose conversion logs gave the timepoint
@@ -98,6 +98,19 @@ The run:
   whole circuit on the extracted core), and none of its figures is in the table.
 - CI-5: the clean-clone `.ci/run` of commit 4de8bc2, stopped unfinished while its conversions ran; its pulling and
   supply runs had ended.
+- slice-1: the first 1.2 ms or 140 us of the conv_temp and conv_hum decks of `signoff sim`, run by hand with
+  `rusage all` and one option changed at a time, one to four processes on the machine.
+- CI-6: the clean-clone `.ci/run` of commit 6ccbcde, the first under `klu`. pytest (90 passed) and
+  `signoff/trevik_core.toml` (SIGNOFF PASS) ran, and every bench of `signoff/trevik.toml` but the conversions ended.
+  Read from their logs, since the run gave no verdict: pulling 22.5, 16.3 and 35.5 ppm; supply, idd, model,
+  bias_kick, abort, idle_op, gen_temp, startup, buf_stb, levels, logic, flow, rules and leaves within their limits,
+  with figures close to the table's; gen_mismatch's 20 samples ran, but their spread was not computed; trim and
+  trim_corner void on KLU's singular-matrix warning (mended since, klu-1). conv_temp at typ was stopped by its
+  120-minute limit, and the run was stopped with the other five conversions unfinished after 82 to 112 minutes.
+- klu-1: `signoff sim` of idle_op, noise, gen_temp, startup, buf_stb, levels, trim (20 samples) and trim_corner
+  under `klu`, the trim with its Sparse deck: every row met, trim 0.158 C and 4.58 %, trim_corner 0.078 C.
+- x-1: the first 140 us of conv_temp at typ on the schematic core and on the trial's extracted core, under Sparse
+  1.3 and KLU, run by hand side by side with eight processes on the machine.
 
 At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA, and the ladder gives V_H = 1.298 V and
 V_L = 0.501 V (model bench block runs, sim-3). At the corner's own temperature the temperature-mode ratio is 0.714 at
@@ -112,7 +125,9 @@ cause, the diagnosis and every solver trial.
 ### CPU time
 
 Each run is one single-thread ngspice process. The times are each process's CPU time, or ngspice's own count of its
-elapsed time, measured in sim-3 with up to eight runs at once on 8 cores.
+elapsed time, measured in sim-3 with up to eight runs at once on 8 cores, and mostly fewer. A full machine slows every
+run about one and a half times (Design failures, runs slower on a full machine), so CI, which runs eight at once
+throughout, sees longer times: those of CI-6 follow the sim-3 table.
 
 | Bench | Runs in CI | CPU time of one run (sim-3) | CI budget (`minutes`) |
 |---|---|---|---|
@@ -134,11 +149,43 @@ elapsed time, measured in sim-3 with up to eight runs at once on 8 cores.
 | fault ptat_mirror_area | 20 samples | 20 to 30 s a sample | |
 | faults logic_gray_swap, cap_array_channel | 1 each | under 30 s | |
 
+CPU and wall time of each run of CI-6, under `klu`, read from its run folder by `python3 doc/cpu.py
+build/signoff/trevik` (the logic bench, the flow, the rules and the leaves print no CPU time, and the trim runs were
+void). The conversions are missing: conv_temp at typ was stopped by its 120-minute limit, and the run was stopped with
+the other five unfinished after 82 to 112 minutes.
+
+| Bench | Runs | CPU minutes of each run | Wall minutes, longest run |
+|---|---|---|---|
+| pulling | 3 | fast_hot 39.5, slow_cold 45.2, typ 42.4 | 45.3 |
+| supply | 3 | fast_hot_temp_37 28.7, slow_cold_temp_37 21.3, typ_temp_37 22.8 | 28.7 |
+| model | 3 | fast_hot 29.8, slow_cold 29.7, typ 25.8 | 26.9 |
+| idd | 1 | typ 9.7 | 9.7 |
+| bias_kick | 3 | fast_hot 4.7, slow_cold 4.5, typ 6.6 | 6.6 |
+| flow | 1 | not printed by the run | 5.1 |
+| leaves | 1 | not printed by the run | 5.1 |
+| abort | 1 | slow_cold 4.6 | 4.6 |
+| logic | 1 | not printed by the run | 0.8 |
+| trim | 20 | not printed by the run | 0.7 |
+| trim_corner | 2 | not printed by the run | 0.7 |
+| startup | 3 | fast_hot 0.2, slow_cold 0.2, typ 0.2 | 0.2 |
+| idle_op | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.2 | 0.2 |
+| gen_temp | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.1 | 0.1 |
+| gen_mismatch | 20 | 0.0 to 0.1 each | 0.1 |
+| levels | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.0 | 0.1 |
+| rules | 1 | not printed by the run | 0.0 |
+| buf_stb | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
+
+total: 317.3 CPU-minutes printed by the runs above
+
 The clean-clone `.ci/run` of commit c5a9d5f (CI-4) took 105 minutes on 8 cores and 560 CPU-minutes, three quarters
-of it in the six conversions. It is bounded by the slow_cold conversions, which start after the typ ones, and the
-faults took 4 minutes after them. This misses the 30-minute aim of CI by about three times, and on a 2-core machine
-it would exceed CI's 120 minutes. A conversion costs about 370 timepoints a decision (CI-2, 432,000 to 518,000 timepoints a conversion) against the target of 85,
-because the tight trtol that keeps the kit's sg13_hv model out of its NaN is what spends them.
+of it in the six conversions. CI-6 would have taken over two hours: its runs started in the order of the rows, so the
+first eight runs are supply, idd, pulling and conv_temp at typ, and the last conversions start only when supply and
+pulling end, 24 and 35 minutes in. This misses the 30-minute aim of CI by four times. A conversion costs about 420
+accepted timepoints a decision (slice-1) against the target of 85, and two thirds of them fall in the microsecond
+around each decision, while a comparator's input crosses its threshold going and coming back and the latch's stacked
+nodes settle (Design failures, conversions a third slower at slow_cold). The tight trtol that keeps the kit's sg13_hv
+model out of its NaN sets that count; halving it needs a comparator and latch whose decisions take fewer slow
+crossings, which is not built.
 
 ## Layout
 
