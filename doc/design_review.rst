@@ -67,7 +67,10 @@ README's results.
      - One bench for each job, explicit ``minutes`` on every bench, and a table of measured CPU times.
      - The README's table of measured CPU times. The whole-circuit benches need far more than the plan's estimate.
      - Every bench but pulling was timed in sim-3, and pulling in pull-1. One ``.ci/run`` took 105 minutes and
-       560 CPU-minutes (CI-4), about three times the 30 minutes on 8 cores
+       560 CPU-minutes (CI-4), about three times the 30 minutes on 8 cores. CI-6, under KLU, was timed from its
+       run folder by ``doc/cpu.py``: eight runs at once each ran about 1.5 times slower than in sim-3, conv_temp at
+       typ passed its 120 minutes, and the ``minutes`` of the conversions, model, bias_kick and leaves were raised
+       from those times
    * - R7
      - The kit draws one area mismatch for each npn13G2 instance whatever its Nx, so a 1:8 pair of two instances
        has a 14 % ratio sigma.
@@ -178,7 +181,8 @@ README's results.
      - high
      - Budget each run at its measured cost.
      - README CPU table.
-     - Open, with R13
+     - Open: each budget now rests on CI-6's times with eight runs at once, but one ``.ci/run`` passes two hours
+       (pending ``ci_time``)
    * - R21
      - The CPU table undercounted faults, model block runs and trim corners.
      - medium

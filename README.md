@@ -131,12 +131,12 @@ throughout, sees longer times: those of CI-6 follow the sim-3 table.
 
 | Bench | Runs in CI | CPU time of one run (sim-3) | CI budget (`minutes`) |
 |---|---|---|---|
-| conv_temp, conv_hum | 6 | 64 and 66 min at typ, 81 and 88 min at slow_cold, 69 and 63 min at fast_hot (temperature mode first), and 2.5 to 5.5 min of block runs in the post for the model's code | 120 |
-| model | 3 | 10.6 min at typ, 16.8 min at slow_cold, 11.3 min at fast_hot (two 16-cycle transistor runs of 4 to 6 min each, 34,000 to 38,000 timepoints) | 40 |
+| conv_temp, conv_hum | 6 | 64 and 66 min at typ, 81 and 88 min at slow_cold, 69 and 63 min at fast_hot (temperature mode first), and 2.5 to 5.5 min of block runs in the post for the model's code | 180 |
+| model | 3 | 10.6 min at typ, 16.8 min at slow_cold, 11.3 min at fast_hot (two 16-cycle transistor runs of 4 to 6 min each, 34,000 to 38,000 timepoints) | 60 |
 | supply | 3 | 11.5 to 14.0 min (two 1.14 ms runs) | 60 |
 | idd | 1 | 4.0 min (two 0.44 ms runs from the idle operating point, scratch run) | 30 |
 | abort | 1 (slow_cold) | 2.8 min | 10 |
-| bias_kick | 3 | 1.6 min at typ, 2.5 min at slow_cold, 1.7 min at fast_hot (two 160 us runs, scratch runs) | 8 |
+| bias_kick | 3 | 1.6 min at typ, 2.5 min at slow_cold, 1.7 min at fast_hot (two 160 us runs, scratch runs) | 15 |
 | pulling | 3 | 19.0 min at typ, 51.0 min at slow_cold, 18.0 min at fast_hot (pull-1). Each single-oscillator run takes 0.9 to 3.4 min and 10,800 to 16,600 timepoints, the coupled run 14.4 to 41.8 min and 158,000 to 180,000 timepoints | 75 |
 | trim | 20 samples | 20 to 30 s a sample | 5 |
 | trim_corner | 2 | about 20 s | 5 |
