@@ -370,7 +370,9 @@ Runs slower on a full machine
    CI-6 (the clean-clone .ci/run of commit 6ccbcde, under KLU) supply took 21.3 to 28.7 minutes against 11.5 to 14.0
    in sim-3, idd 9.7 against 4.0, model 25.8 to 29.8 against 10.6 to 16.8, and conv_temp at typ was stopped by its
    own 120-minute limit, against 64 minutes in sim-3. The five other conversions had run 82 to 112 minutes when CI-6
-   was stopped, so that one .ci/run would have passed two hours.
+   was stopped, so that one .ci/run would have passed two hours. With four processes on the machine, whole conversions at typ (KLU and Sparse 1.3
+   side by side), slow_cold and fast_hot had not finished after 80 minutes either (full-1), so no whole conversion
+   under KLU has finished yet, and the 180-minute budget of the conversions rests on these unfinished runs.
 
 Trim block run voided by KLU's warning
    Under KLU every trim sample and both trim_corner runs failed in CI-6: the block run's DC sweep printed 'Warning:

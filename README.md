@@ -111,6 +111,9 @@ The run:
   under `klu`, the trim with its Sparse deck: every row met, trim 0.158 C and 4.58 %, trim_corner 0.078 C.
 - x-1: the first 140 us of conv_temp at typ on the schematic core and on the trial's extracted core, under Sparse
   1.3 and KLU, run by hand side by side with eight processes on the machine.
+- full-1: whole conversions with four processes on the machine: conv_temp at typ, conv_hum at slow_cold and at
+  fast_hot through `signoff sim` under `klu`, and conv_temp at typ by hand under Sparse 1.3. None had finished after
+  80 minutes, when they were stopped with the session, so they gave no figure and no comparison of the two solvers.
 
 At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA, and the ladder gives V_H = 1.298 V and
 V_L = 0.501 V (model bench block runs, sim-3). At the corner's own temperature the temperature-mode ratio is 0.714 at
