@@ -50,7 +50,7 @@ def main(root):
             table[folder.parent.name].append((folder.name, *times))
     print("| Bench | Runs | CPU minutes of each run | Wall minutes, longest run |")
     print("|---|---|---|---|")
-    total = 0.0
+    total, counted = 0.0, 0
     for bench, runs in sorted(table.items(), key=lambda item: -max(run[2] for run in item[1])):
         printed = [(name, seconds) for name, seconds, _ in runs if seconds is not None]
         if len(printed) > 4:
@@ -60,7 +60,8 @@ def main(root):
             cpu = ", ".join(f"{name} {seconds / 60:.1f}" for name, seconds in printed)
         print(f"| {bench} | {len(runs)} | {cpu or 'not printed by the run'} | {max(run[2] for run in runs) / 60:.1f} |")
         total += sum(seconds for _, seconds in printed)
-    print(f"\ntotal: {total / 60:.1f} CPU-minutes printed by {sum(map(len, table.values()))} runs")
+        counted += len(printed)
+    print(f"\ntotal: {total / 60:.1f} CPU-minutes printed by {counted} runs")
     for folder in unread:
         print(f"unread: {folder} has no log")
     return 1 if unread else 0

@@ -178,7 +178,7 @@ the other five unfinished after 82 to 112 minutes.
 | rules | 1 | not printed by the run | 0.0 |
 | buf_stb | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 
-total: 317.3 CPU-minutes printed by the runs above
+total: 317.3 CPU-minutes printed by 49 runs
 
 The clean-clone `.ci/run` of commit c5a9d5f (CI-4) took 105 minutes on 8 cores and 560 CPU-minutes, three quarters
 of it in the six conversions. CI-6 would have taken over two hours: its runs started in the order of the rows, so the
