@@ -37,7 +37,9 @@ save v(osc_a) v(pbias) i(vit) i(vira) i(virb)
 tran 20n 160u
 wrdata bias_kick_temp.dat v(osc_a) v(pbias) i(vit) i(vira) i(virb)
 alterparam humidity=1
+* reset empties the save list, and a run without one keeps every node in memory, so each run names its vectors
 reset
+save v(osc_a) v(pbias) i(vit) i(vira) i(virb)
 tran 20n 160u
 wrdata bias_kick_hum.dat v(osc_a) v(pbias) i(vit) i(vira) i(virb)
 rusage totalcputime

@@ -42,7 +42,9 @@ destroy all
 
 * HUMIDITY MODE
 alterparam humidity=1
+* reset empties the save list, and a run without one keeps every node in memory, so each run names its vectors
 reset
+save v(osc_a) i(vdda)
 tran 200n 441u
 if length(time) > 1
   wrdata idd_hum.dat v(osc_a) i(vdda)

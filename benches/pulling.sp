@@ -48,7 +48,9 @@ optran 1 1 1 0 10u 0
 * A ALONE
 * Six periods after the first one. A noiseless period repeats from the second cycle on.
 alterparam enable_b=0
+* reset empties the save list, and a run without one keeps every node in memory, so each run names its vectors
 reset
+save v(osc_a) v(osc_b)
 tran 200n 440u
 if length(time) > 1
   wrdata pulling_a.dat v(osc_a)
@@ -68,6 +70,7 @@ set span = "$&span"
 alterparam enable_a=0
 alterparam enable_b=1
 reset
+save v(osc_a) v(osc_b)
 tran 200n $span
 if length(time) > 1
 else
@@ -87,6 +90,7 @@ print crh_pf
 * B ALONE, CHECK
 alterparam crh_start=$crh
 reset
+save v(osc_a) v(osc_b)
 tran 200n $span
 if length(time) > 1
   wrdata pulling_b.dat v(osc_b)
@@ -106,6 +110,7 @@ let span = 2u + 67.5 * $period_b / 6
 set span = "$&span"
 alterparam enable_a=1
 reset
+save v(osc_a) v(osc_b)
 tran 200n $span
 if length(time) > 1
   wrdata pulling_ab.dat v(osc_a) v(osc_b)

@@ -33,7 +33,9 @@ save v(osc_a) v(osc_b)
 tran 200n 1.14m
 wrdata supply_30.dat v(osc_a) v(osc_b)
 alterparam vsupply=3.6
+* reset empties the save list, and a run without one keeps every node in memory, so each run names its vectors
 reset
+save v(osc_a) v(osc_b)
 tran 200n 1.14m
 wrdata supply_36.dat v(osc_a) v(osc_b)
 rusage totalcputime

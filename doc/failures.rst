@@ -227,6 +227,43 @@ Conversions a third slower at slow_cold
    (111.0 us). trtol 0.05 saved 13 % of the timepoints and a 1 us step cap 6 %, abstol 1e-11 nothing; none of these
    is used.
 
+Half a decision's timepoints out of reach of the tolerances and of comparator gating
+   The aim of half the timepoints for each decision was tried on one oscillator alone, where a run takes seconds
+   (osc-1, rob-1), and neither the tolerances nor switching off the comparator that has just decided come near it.
+
+   - One relax_osc on an ideal 1 uA, a bias diode and ideal V_H and V_L with 26.58 pF, Gear-2, trtol 0.03, KLU,
+     0.5 ms with 23 decisions: 11,588 accepted and 4,317 rejected timepoints, 18.4 s of CPU, about 500 accepted
+     timepoints a decision. Counted against the output edge, 335 of them fall from 30 ns before it to 300 ns after
+     it, while the comparator's output stage, the latch, the drive's gates and the level shifter switch in turn;
+     the comparator's approach in the microsecond before the edge takes about 36. The logic's edges, not the slow
+     crossing of the comparator's first stage, set the cost on one oscillator.
+   - The same deck with each comparator's tail and output cut by the latch while its capacitor moves away from
+     its threshold (a diagnostic copy, not a leaf): 9,988 accepted timepoints, 14 % fewer, and 18.6 s of CPU, the
+     same, since its four extra switches a comparator cost what the saved timepoints did.
+   - The 5 ms stall deck (the oscillator with its two thr_buf followers, ideal current and bias, about 230
+     decisions), KLU: trtol 0.03 ran in 249 s with 116,026 accepted timepoints, 0.05 in 231 s (102,207), 0.07 in
+     217 s (94,279) and 0.1 in 212 s (86,693); reltol 1e-5 at the default trtol in 231 s (94,002); reltol 2e-5
+     stopped at 1.424 ms, trouble at the V_H buffer's tail. Sparse 1.3 at trtol 0.03 took 261 s. A tolerance three
+     times looser saves 15 % of the CPU, so the tolerance cannot give a factor of two even where it stays robust.
+   - ptat_gen idling beside the same single-oscillator deck doubled its CPU at the same timepoints and iterations
+     (37.3 s against 18.4 s, matrix load 30.6 s against 15.9 s): its 72 npn13G2 units and 17 transistors cost as
+     much for each iteration as a whole oscillator. The units stay, since each is its own mismatch draw (design
+     review R7).
+   - Eight copies of the first 250 us of conv_temp at typ at once took 75 to 82 s each against 63 s alone (par-1),
+     1.2 times; glibc's malloc huge-page setting changed nothing.
+
+   What would halve a decision's cost is a shorter chain of logic edges from the comparator to the current
+   switches, which means new cmp, sr_latch and osc_drive leaves, their layouts and a new core; on one oscillator the
+   logic's window is about two thirds of a decision, so even that chain bounds the gain. None of it is built.
+
+Every node kept after a reset
+   ngspice's reset empties the save list, so in supply, pulling, idd and bias_kick every run after a reset kept
+   each of the whole circuit's nodes, internal model nodes included, where two to five vectors were wanted. In the
+   clean-clone CI run CI-7 each pulling process held 1.9 GB after 20 minutes and 2.6 GB after 32, and each supply
+   process 0.94 GB; on the single-oscillator stall deck (rob-1) saving every node took 263 s of CPU against 249 s
+   for two vectors, with eight or nine processes on the machine in both. Each run now names its vectors again after
+   the reset.
+
 Idle current above the running current
    With START high the precharge ties each sense node to V_L, so the low comparator sits at its trip point and its
    output inverter conducts. The idle current was 26.7 uA at typ against 20.7 uA while converting (idd, schematic).

@@ -114,6 +114,16 @@ The run:
 - full-1: whole conversions with four processes on the machine: conv_temp at typ, conv_hum at slow_cold and at
   fast_hot through `signoff sim` under `klu`, and conv_temp at typ by hand under Sparse 1.3. None had finished after
   80 minutes, when they were stopped with the session, so they gave no figure and no comparison of the two solvers.
+- osc-1: one relax_osc on an ideal current, a bias diode and ideal thresholds, 0.5 ms at typ, run by hand under
+  the sign-off options: as drawn, with its comparators switched off by the latch (a diagnostic copy), and with
+  ptat_gen idling beside it.
+- rob-1: the 5 ms single-oscillator stall deck (the oscillator with its two thr_buf followers) at typ, run by hand
+  under Gear-2 and KLU at trtol 0.03, 0.05, 0.07 and 0.1, reltol 1e-5 and 2e-5, and under Sparse 1.3 at trtol
+  0.03, eight processes at once.
+- par-1: the first 250 us of conv_temp at typ under the sign-off options, alone and as eight copies at once.
+- CI-7: the clean-clone `.ci/run` of commit 5046749, stopped 45 minutes in, once it showed the pulling and supply
+  processes holding 0.9 to 2.6 GB each (Design failures, every node kept after a reset); by then supply, idd and
+  pulling at typ and fast_hot had ended, and all six conversions were running.
 
 At 37 C and typ the generators give I_T = 1.000 uA and I_REF = 1.000 uA, and the ladder gives V_H = 1.298 V and
 V_L = 0.501 V (model bench block runs, sim-3). At the corner's own temperature the temperature-mode ratio is 0.714 at
