@@ -162,8 +162,9 @@ README.
 
 .. include:: rows.rst
 
-The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling row
-has no figure, because it is to be judged on the extracted core.
+The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling rows
+are written for the extracted core; their figures here come from the schematic core, and on the capacitance-only
+extraction of the drawn core a trial run gave 12.5, 18.3 and 33.4 ppm at slow_cold, typ and fast_hot (ext-1).
 
 Plots
 -----

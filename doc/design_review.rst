@@ -70,7 +70,8 @@ README's results.
        560 CPU-minutes (CI-4), about three times the 30 minutes on 8 cores. CI-6, under KLU, was timed from its
        run folder by ``doc/cpu.py``: eight runs at once each ran about 1.5 times slower than in sim-3, conv_temp at
        typ passed its 120 minutes, and the ``minutes`` of the conversions, model, bias_kick and leaves were raised
-       from those times
+       from those times. CI-8, the first ``.ci/run`` in which every conversion finished under KLU, took 118 minutes
+       and 794 CPU-minutes, with 85 to 96 CPU-minutes a conversion
    * - R7
      - The kit draws one area mismatch for each npn13G2 instance whatever its Nx, so a 1:8 pair of two instances
        has a 14 % ratio sigma.
@@ -181,8 +182,8 @@ README's results.
      - high
      - Budget each run at its measured cost.
      - README CPU table.
-     - Open: each budget now rests on CI-6's times with eight runs at once, but one ``.ci/run`` passes two hours
-       (pending ``ci_time``)
+     - Open: each budget rests on CI-6's and CI-8's times with eight runs at once; one ``.ci/run`` takes 118
+       minutes (CI-8), four times the aim (pending ``ci_time``)
    * - R21
      - The CPU table undercounted faults, model block runs and trim corners.
      - medium

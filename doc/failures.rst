@@ -240,6 +240,12 @@ Half a decision's timepoints out of reach of the tolerances and of comparator ga
    - The same deck with each comparator's tail and output cut by the latch while its capacitor moves away from
      its threshold (a diagnostic copy, not a leaf): 9,988 accepted timepoints, 14 % fewer, and 18.6 s of CPU, the
      same, since its four extra switches a comparator cost what the saved timepoints did.
+   - Two more diagnostic copies of that deck, counted at the latch's q and run one after another with the CI run
+     CI-8 on the machine: as drawn, 504 accepted timepoints a decision and 21.9 s; without ls_down, 489 and 19.1 s;
+     without ls_down and with the current switches driven straight from q and qb, so without osc_drive's run
+     gating, 436 and 12.2 s. Sixteen fewer transistors took 13 % of the timepoints and about 40 % of the CPU, so
+     each transistor's evaluation matters as much as the count of timepoints; the run gating is needed, so this is
+     a bound, not a design.
    - The 5 ms stall deck (the oscillator with its two thr_buf followers, ideal current and bias, about 230
      decisions), KLU: trtol 0.03 ran in 249 s with 116,026 accepted timepoints, 0.05 in 231 s (102,207), 0.07 in
      217 s (94,279) and 0.1 in 212 s (86,693); reltol 1e-5 at the default trtol in 231 s (94,002); reltol 2e-5
@@ -252,9 +258,10 @@ Half a decision's timepoints out of reach of the tolerances and of comparator ga
    - Eight copies of the first 250 us of conv_temp at typ at once took 75 to 82 s each against 63 s alone (par-1),
      1.2 times; glibc's malloc huge-page setting changed nothing.
 
-   What would halve a decision's cost is a shorter chain of logic edges from the comparator to the current
-   switches, which means new cmp, sr_latch and osc_drive leaves, their layouts and a new core; on one oscillator the
-   logic's window is about two thirds of a decision, so even that chain bounds the gain. None of it is built.
+   What remains is a shorter chain of fewer transistors from the comparator to the current switches, which means
+   new cmp, sr_latch and osc_drive leaves, their layouts and a new core. The bound above, 13 % of a decision's
+   timepoints and 40 % of one oscillator's CPU, shrinks on the whole circuit, where the generators, buffers and mode
+   switches stay, so it falls short of half too. None of it is built.
 
 Every node kept after a reset
    ngspice's reset empties the save list, so in supply, pulling, idd and bias_kick every run after a reset kept
@@ -407,9 +414,16 @@ Runs slower on a full machine
    CI-6 (the clean-clone .ci/run of commit 6ccbcde, under KLU) supply took 21.3 to 28.7 minutes against 11.5 to 14.0
    in sim-3, idd 9.7 against 4.0, model 25.8 to 29.8 against 10.6 to 16.8, and conv_temp at typ was stopped by its
    own 120-minute limit, against 64 minutes in sim-3. The five other conversions had run 82 to 112 minutes when CI-6
-   was stopped, so that one .ci/run would have passed two hours. With four processes on the machine, whole conversions at typ (KLU and Sparse 1.3
-   side by side), slow_cold and fast_hot had not finished after 80 minutes either (full-1), so no whole conversion
-   under KLU has finished yet, and the 180-minute budget of the conversions rests on these unfinished runs.
+   was stopped, so that one .ci/run would have passed two hours. With four processes on the machine, whole
+   conversions at typ (KLU and Sparse 1.3 side by side), slow_cold and fast_hot had not finished after 80 minutes
+   either (full-1).
+
+   Later runs gave less of a slowdown. Eight copies of the first 250 us of conv_temp at typ took 75 to 82 s each
+   against 63 s alone (par-1), 1.2 times. In CI-8 (commit 4dc027c, KLU) every conversion finished, in 85 to 96
+   CPU-minutes, supply took 17.0 to 22.6, idd 7.2, model 16.7 to 20.0 and pulling 29.0 to 32.2, where CI-6 had
+   given pulling 39.5 to 45.2; CI-7 gave pulling the same times as CI-8 before the save-list mend. What else ran
+   on the machine during CI-6 and full-1 was not recorded, so their longer times have no known cause. The
+   conversions' 180-minute budget leaves about twice CI-8's time.
 
 Trim block run voided by KLU's warning
    Under KLU every trim sample and both trim_corner runs failed in CI-6: the block run's DC sweep printed 'Warning:

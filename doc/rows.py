@@ -117,6 +117,9 @@ def table_rows(runs):
         source = next((text for key, text in SOURCES.items() if fnmatch.fnmatchcase(row["name"], key)), source)
         netlists = sorted({netlist for entries in found.values() for _, _, netlist in entries})
         made_by = sorted({run for entries in found.values() for _, run, _ in entries})
+        if netlists == ["schematic"] and "extracted" in source:
+            # a row written for the extracted core, judged so far on the schematic core
+            source = "transistors"
         if netlists and netlists != ["configured"]:
             source = f"{source}, {' and '.join(netlists)}"
         lines.append([row["name"], limit_text(row)] + [cell(row, found.get(corner, [])) for corner in CORNERS]

@@ -17,7 +17,7 @@
      - 0.573
      - 0.576
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - temp_nonlinearity
      - at most 0.4 C
@@ -25,7 +25,7 @@
      - 0.158
      - 0.16
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - temp_nonlinearity_stretch
      - at most 0.2 C
@@ -33,31 +33,31 @@
      - 0.158
      - 0.16
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - supply_sensitivity
      - at most 0.1 %
-     - 0.00119
-     - 3.11e-05
-     - 0.000819
+     - 0.00136
+     - 0.000258
+     - 0.000914
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - startup_ptat
      - at most 200 us
      - 19.9
-     - 17.8
+     - 17.9
      - 16.2
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - startup_ref
      - at most 200 us
      - 14.3
-     - 13.7
-     - 13.3
+     - 13.8
+     - 13.4
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - supply_current
      - at most 40 uA
@@ -65,7 +65,7 @@
      - 20.7
      - 
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - buffer_phase_margin
      - at least 60 deg
@@ -73,31 +73,31 @@
      - 87.6
      - 87.3
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - pulling
      - at most 200 ppm
-     - not run
-     - not run
-     - not run
-     - extracted core
-     - 
-     - open
+     - 16.3
+     - 22.5
+     - 35.5
+     - transistors, schematic
+     - CI-8
+     - met
    * - pulling_stretch
      - at most 50 ppm
-     - not run
-     - not run
-     - not run
-     - extracted core
-     - 
-     - open
+     - 16.3
+     - 22.5
+     - 35.5
+     - transistors, schematic
+     - CI-8
+     - met
    * - conversion_temp_typ
      - at most 1 counts
      - 
      - 0
      - 
      - transistors and RTL, schematic
-     - sim-3
+     - CI-8
      - met
    * - conversion_hum_typ
      - at most 1 counts
@@ -105,7 +105,7 @@
      - 0
      - 
      - transistors and RTL, schematic
-     - sim-3
+     - CI-8
      - met
    * - conversion_temp
      - at most 1 counts
@@ -113,7 +113,7 @@
      - 0
      - 0
      - transistors and RTL, schematic
-     - sim-3
+     - CI-8
      - met
    * - conversion_hum
      - at most 1 counts
@@ -121,7 +121,7 @@
      - 0
      - 0
      - transistors and RTL, schematic
-     - sim-3
+     - CI-8
      - met
    * - model_code_temp
      - at most 1 counts
@@ -129,7 +129,7 @@
      - 0
      - 0
      - model, schematic
-     - sim-3
+     - CI-8
      - met
    * - model_code_hum
      - at most 1 counts
@@ -137,23 +137,23 @@
      - 0
      - 0
      - model, schematic
-     - sim-3
+     - CI-8
      - met
    * - model_ratio_temp
      - at most 0.3 %
-     - 0.00258
-     - 0.000361
-     - 0.00122
+     - 0.00265
+     - 0.000143
+     - 0.000539
      - model, schematic
-     - sim-3
+     - CI-8
      - met
    * - model_ratio_hum
      - at most 0.3 %
-     - 0.013
-     - 0.000546
-     - 0.0412
+     - 0.0131
+     - 0.000623
+     - 0.0409
      - model, schematic
-     - sim-3
+     - CI-8
      - met
    * - rh_monotonic
      - at most 0 steps
@@ -161,23 +161,23 @@
      - 0
      - 0
      - model, schematic
-     - sim-3
+     - CI-8
      - met
    * - trimmed_error
      - at most 0.5 C, 20 samples
-     - 0.162
+     - not run
      - 0.158
-     - 0.155
+     - not run
      - model, schematic
-     - sim-3
+     - CI-8
      - met
    * - ratio_sigma
      - reported, 20 samples
-     - 4.61 %
+     - not run
      - 4.58 %
-     - 4.52 %
+     - not run
      - model, schematic
-     - sim-3
+     - CI-8
      - reported
    * - logic_bench
      - at most 0 checks
@@ -185,7 +185,7 @@
      - 0
      - 
      - RTL
-     - sim-3
+     - CI-8
      - met
    * - logic_reset
      - at most 0 outputs
@@ -193,7 +193,7 @@
      - 0
      - 
      - RTL
-     - sim-3
+     - CI-8
      - met
    * - flow_violations
      - at most 0 violations
@@ -201,7 +201,7 @@
      - 0
      - 
      - OpenROAD flow
-     - sim-3
+     - CI-8
      - met
    * - flow_setup_slack
      - at least 0 ns
@@ -209,7 +209,7 @@
      - 78.6
      - 
      - OpenROAD flow
-     - sim-3
+     - CI-8
      - met
    * - flow_hold_slack
      - at least 0 ns
@@ -217,7 +217,7 @@
      - 0.179
      - 
      - OpenROAD flow
-     - sim-3
+     - CI-8
      - met
    * - trimmed_error_corner
      - at most 0.5 C
@@ -225,15 +225,15 @@
      - 
      - 0.0484
      - model, schematic
-     - sim-3
+     - CI-8
      - met
    * - idle_op_hold
      - at most 1 mV
-     - 1.26e-07
-     - 8.31e-07
-     - 7.89e-05
+     - 1.73e-07
+     - 9.6e-07
+     - 7.88e-05
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - idle_op_window
      - at least 0.6 V
@@ -241,31 +241,39 @@
      - 0.8
      - 0.7
      - transistors, schematic
-     - sim-3
+     - CI-8
+     - met
+   * - bias_kick_shift
+     - at most 50 ppm
+     - 2.26
+     - 2.38
+     - 2.32
+     - transistors, schematic
+     - CI-8
      - met
    * - release_precharge_temp
-     - at most 5 mV
-     - 0.85
-     - 1.18
-     - 1.57
-     - transistors, schematic
-     - sim-3
-     - met
-   * - release_precharge_hum
      - at most 5 mV
      - 0.848
      - 1.18
      - 1.57
      - transistors, schematic
-     - sim-3
+     - CI-8
+     - met
+   * - release_precharge_hum
+     - at most 5 mV
+     - 0.849
+     - 1.18
+     - 1.57
+     - transistors, schematic
+     - CI-8
      - met
    * - release_first_half_temp
      - at most 1 %
      - 0.463
      - 0.504
-     - 0.563
+     - 0.562
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - release_first_half_hum
      - at most 1 %
@@ -273,15 +281,15 @@
      - 0.505
      - 0.544
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - release_abort_precharge
      - at most 5 mV
-     - 0.851
+     - 0.85
      - 
      - 
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - release_abort_first_half
      - at most 1 %
@@ -289,7 +297,7 @@
      - 
      - 
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - gen_mismatch_ratio37
      - reported, 20 samples
@@ -297,7 +305,7 @@
      - 4.59 %
      - not run
      - transistors, schematic
-     - sim-3
+     - CI-8
      - reported
    * - gen_mismatch_ptat_gain
      - sigma/mean at most 2 %, 20 samples
@@ -305,7 +313,7 @@
      - 1.42 %
      - not run
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - idle_current
      - at most 25 uA
@@ -313,7 +321,7 @@
      - 23.5
      - 
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - level_shift_delay
      - at most 20 ns
@@ -321,21 +329,53 @@
      - 3.74
      - 3.19
      - transistors, schematic
-     - sim-3
+     - CI-8
      - met
    * - layout_tie_distance
      - at most 0 areas
      - 
      - 0
      - 
-     - drawn capacitor array
-     - sim-3
+     - drawn core
+     - CI-8
      - met
    * - layout_wide_space
      - at most 0 spaces
      - 
      - 0
      - 
-     - drawn capacitor array
-     - sim-3
+     - drawn core
+     - CI-8
+     - met
+   * - layout_well_space
+     - at most 0 pairs
+     - 
+     - 0
+     - 
+     - drawn core
+     - CI-8
+     - met
+   * - leaf_drc
+     - at most 0 errors
+     - 
+     - 0
+     - 
+     - drawn leaves
+     - CI-8
+     - met
+   * - leaf_lvs
+     - at most 0 leaves
+     - 
+     - 0
+     - 
+     - drawn leaves
+     - CI-8
+     - met
+   * - leaf_rules
+     - at most 0 violations
+     - 
+     - 0
+     - 
+     - drawn leaves
+     - CI-8
      - met

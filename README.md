@@ -37,56 +37,67 @@ conversion timing, the trim and the noise estimate.
 <!-- rows: written by doc/rows.py -->
 | Row | Limit | slow_cold | typ | fast_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| temp_sensitivity | at least 0.45 %/C | 0.568 | 0.573 | 0.576 | transistors, schematic | sim-3 | met |
-| temp_nonlinearity | at most 0.4 C | 0.155 | 0.158 | 0.16 | transistors, schematic | sim-3 | met |
-| temp_nonlinearity_stretch | at most 0.2 C | 0.155 | 0.158 | 0.16 | transistors, schematic | sim-3 | met |
-| supply_sensitivity | at most 0.1 % | 0.00119 | 3.11e-05 | 0.000819 | transistors, schematic | sim-3 | met |
-| startup_ptat | at most 200 us | 19.9 | 17.8 | 16.2 | transistors, schematic | sim-3 | met |
-| startup_ref | at most 200 us | 14.3 | 13.7 | 13.3 | transistors, schematic | sim-3 | met |
-| supply_current | at most 40 uA |  | 20.7 |  | transistors, schematic | sim-3 | met |
-| buffer_phase_margin | at least 60 deg | 87.7 | 87.6 | 87.3 | transistors, schematic | sim-3 | met |
-| pulling | at most 200 ppm | not run | not run | not run | extracted core |  | open |
-| pulling_stretch | at most 50 ppm | not run | not run | not run | extracted core |  | open |
-| conversion_temp_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | sim-3 | met |
-| conversion_hum_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | sim-3 | met |
-| conversion_temp | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | sim-3 | met |
-| conversion_hum | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | sim-3 | met |
-| model_code_temp | at most 1 counts | 0 | 0 | 0 | model, schematic | sim-3 | met |
-| model_code_hum | at most 1 counts | 0 | 0 | 0 | model, schematic | sim-3 | met |
-| model_ratio_temp | at most 0.3 % | 0.00258 | 0.000361 | 0.00122 | model, schematic | sim-3 | met |
-| model_ratio_hum | at most 0.3 % | 0.013 | 0.000546 | 0.0412 | model, schematic | sim-3 | met |
-| rh_monotonic | at most 0 steps | 0 | 0 | 0 | model, schematic | sim-3 | met |
-| trimmed_error | at most 0.5 C, 20 samples | 0.162 | 0.158 | 0.155 | model, schematic | sim-3 | met |
-| ratio_sigma | reported, 20 samples | 4.61 % | 4.58 % | 4.52 % | model, schematic | sim-3 | reported |
-| logic_bench | at most 0 checks |  | 0 |  | RTL | sim-3 | met |
-| logic_reset | at most 0 outputs |  | 0 |  | RTL | sim-3 | met |
-| flow_violations | at most 0 violations |  | 0 |  | OpenROAD flow | sim-3 | met |
-| flow_setup_slack | at least 0 ns |  | 78.6 |  | OpenROAD flow | sim-3 | met |
-| flow_hold_slack | at least 0 ns |  | 0.179 |  | OpenROAD flow | sim-3 | met |
-| trimmed_error_corner | at most 0.5 C | 0.0782 |  | 0.0484 | model, schematic | sim-3 | met |
-| idle_op_hold | at most 1 mV | 1.26e-07 | 8.31e-07 | 7.89e-05 | transistors, schematic | sim-3 | met |
-| idle_op_window | at least 0.6 V | 0.908 | 0.8 | 0.7 | transistors, schematic | sim-3 | met |
-| release_precharge_temp | at most 5 mV | 0.85 | 1.18 | 1.57 | transistors, schematic | sim-3 | met |
-| release_precharge_hum | at most 5 mV | 0.848 | 1.18 | 1.57 | transistors, schematic | sim-3 | met |
-| release_first_half_temp | at most 1 % | 0.463 | 0.504 | 0.563 | transistors, schematic | sim-3 | met |
-| release_first_half_hum | at most 1 % | 0.492 | 0.505 | 0.544 | transistors, schematic | sim-3 | met |
-| release_abort_precharge | at most 5 mV | 0.851 |  |  | transistors, schematic | sim-3 | met |
-| release_abort_first_half | at most 1 % | 0.472 |  |  | transistors, schematic | sim-3 | met |
-| gen_mismatch_ratio37 | reported, 20 samples | not run | 4.59 % | not run | transistors, schematic | sim-3 | reported |
-| gen_mismatch_ptat_gain | sigma/mean at most 2 %, 20 samples | not run | 1.42 % | not run | transistors, schematic | sim-3 | met |
-| idle_current | at most 25 uA |  | 23.5 |  | transistors, schematic | sim-3 | met |
-| level_shift_delay | at most 20 ns | 4.8 | 3.74 | 3.19 | transistors, schematic | sim-3 | met |
-| layout_tie_distance | at most 0 areas |  | 0 |  | drawn capacitor array | sim-3 | met |
-| layout_wide_space | at most 0 spaces |  | 0 |  | drawn capacitor array | sim-3 | met |
+| temp_sensitivity | at least 0.45 %/C | 0.568 | 0.573 | 0.576 | transistors, schematic | CI-8 | met |
+| temp_nonlinearity | at most 0.4 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-8 | met |
+| temp_nonlinearity_stretch | at most 0.2 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-8 | met |
+| supply_sensitivity | at most 0.1 % | 0.00136 | 0.000258 | 0.000914 | transistors, schematic | CI-8 | met |
+| startup_ptat | at most 200 us | 19.9 | 17.9 | 16.2 | transistors, schematic | CI-8 | met |
+| startup_ref | at most 200 us | 14.3 | 13.8 | 13.4 | transistors, schematic | CI-8 | met |
+| supply_current | at most 40 uA |  | 20.7 |  | transistors, schematic | CI-8 | met |
+| buffer_phase_margin | at least 60 deg | 87.7 | 87.6 | 87.3 | transistors, schematic | CI-8 | met |
+| pulling | at most 200 ppm | 16.3 | 22.5 | 35.5 | transistors, schematic | CI-8 | met |
+| pulling_stretch | at most 50 ppm | 16.3 | 22.5 | 35.5 | transistors, schematic | CI-8 | met |
+| conversion_temp_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-8 | met |
+| conversion_hum_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-8 | met |
+| conversion_temp | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-8 | met |
+| conversion_hum | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-8 | met |
+| model_code_temp | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-8 | met |
+| model_code_hum | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-8 | met |
+| model_ratio_temp | at most 0.3 % | 0.00265 | 0.000143 | 0.000539 | model, schematic | CI-8 | met |
+| model_ratio_hum | at most 0.3 % | 0.0131 | 0.000623 | 0.0409 | model, schematic | CI-8 | met |
+| rh_monotonic | at most 0 steps | 0 | 0 | 0 | model, schematic | CI-8 | met |
+| trimmed_error | at most 0.5 C, 20 samples | not run | 0.158 | not run | model, schematic | CI-8 | met |
+| ratio_sigma | reported, 20 samples | not run | 4.58 % | not run | model, schematic | CI-8 | reported |
+| logic_bench | at most 0 checks |  | 0 |  | RTL | CI-8 | met |
+| logic_reset | at most 0 outputs |  | 0 |  | RTL | CI-8 | met |
+| flow_violations | at most 0 violations |  | 0 |  | OpenROAD flow | CI-8 | met |
+| flow_setup_slack | at least 0 ns |  | 78.6 |  | OpenROAD flow | CI-8 | met |
+| flow_hold_slack | at least 0 ns |  | 0.179 |  | OpenROAD flow | CI-8 | met |
+| trimmed_error_corner | at most 0.5 C | 0.0782 |  | 0.0484 | model, schematic | CI-8 | met |
+| idle_op_hold | at most 1 mV | 1.73e-07 | 9.6e-07 | 7.88e-05 | transistors, schematic | CI-8 | met |
+| idle_op_window | at least 0.6 V | 0.908 | 0.8 | 0.7 | transistors, schematic | CI-8 | met |
+| bias_kick_shift | at most 50 ppm | 2.26 | 2.38 | 2.32 | transistors, schematic | CI-8 | met |
+| release_precharge_temp | at most 5 mV | 0.848 | 1.18 | 1.57 | transistors, schematic | CI-8 | met |
+| release_precharge_hum | at most 5 mV | 0.849 | 1.18 | 1.57 | transistors, schematic | CI-8 | met |
+| release_first_half_temp | at most 1 % | 0.463 | 0.504 | 0.562 | transistors, schematic | CI-8 | met |
+| release_first_half_hum | at most 1 % | 0.492 | 0.505 | 0.544 | transistors, schematic | CI-8 | met |
+| release_abort_precharge | at most 5 mV | 0.85 |  |  | transistors, schematic | CI-8 | met |
+| release_abort_first_half | at most 1 % | 0.472 |  |  | transistors, schematic | CI-8 | met |
+| gen_mismatch_ratio37 | reported, 20 samples | not run | 4.59 % | not run | transistors, schematic | CI-8 | reported |
+| gen_mismatch_ptat_gain | sigma/mean at most 2 %, 20 samples | not run | 1.42 % | not run | transistors, schematic | CI-8 | met |
+| idle_current | at most 25 uA |  | 23.5 |  | transistors, schematic | CI-8 | met |
+| level_shift_delay | at most 20 ns | 4.8 | 3.74 | 3.19 | transistors, schematic | CI-8 | met |
+| layout_tie_distance | at most 0 areas |  | 0 |  | drawn core | CI-8 | met |
+| layout_wide_space | at most 0 spaces |  | 0 |  | drawn core | CI-8 | met |
+| layout_well_space | at most 0 pairs |  | 0 |  | drawn core | CI-8 | met |
+| leaf_drc | at most 0 errors |  | 0 |  | drawn leaves | CI-8 | met |
+| leaf_lvs | at most 0 leaves |  | 0 |  | drawn leaves | CI-8 | met |
+| leaf_rules | at most 0 violations |  | 0 |  | drawn leaves | CI-8 | met |
 <!-- end of rows -->
 
-The run:
+The runs:
 
-- sim-3: `signoff sim signoff/trevik.toml BENCH` of every bench at the corners of its rows, on the circuits of this
-  commit (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options of the time (Sparse 1.3, before
-  `klu`). The table is written from the runs' `values.csv` by `doc/rows.py`.
-- CI-4: the clean-clone `.ci/run` of commit c5a9d5f, beside the locked limits. Every figure it made equals the
-  table's, and it ran the trim's samples at typ alone.
+- CI-8: the clean-clone `.ci/run` of commit 4dc027c, on these circuits and benches under the sign-off options with
+  `klu`. It took 118 minutes on 8 cores. pytest passed (90 tests), `signoff/trevik_core.toml` gave SIGNOFF PASS, and
+  `signoff/trevik.toml` passed 42 of its 43 spec items and all four faults, so its verdict was SIGNOFF FAIL: the
+  one failed item was the pending row of the pulling rows, under which nothing failed. That row has since been taken
+  out of `signoff/pending`; no `.ci/run` has run since. The table is written from CI-8's `values.csv` by
+  `doc/rows.py`; the trim's 20 samples ran at typ alone, as signoff runs a row with samples.
+- sim-3: `signoff sim signoff/trevik.toml BENCH` of every bench at the corners of its rows, on the circuits of CI-8
+  (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options of the time (Sparse 1.3,
+  before `klu`). Its figures were the table's until CI-8; the CPU times below come from it.
+- CI-4: the clean-clone `.ci/run` of commit c5a9d5f, beside the locked limits. Every figure it made equals
+  sim-3's, and it ran the trim's samples at typ alone.
 - CI-2: the clean-clone `.ci/run` of commit e5b5dc6, an earlier circuit, whose conversion logs gave the timepoint
   counts quoted under CPU time.
 - pull-1: `signoff sim signoff/trevik.toml pulling` at each corner on the bench of commit 37b0109 (run folders
@@ -115,8 +126,9 @@ The run:
   fast_hot through `signoff sim` under `klu`, and conv_temp at typ by hand under Sparse 1.3. None had finished after
   80 minutes, when they were stopped with the session, so they gave no figure and no comparison of the two solvers.
 - osc-1: one relax_osc on an ideal current, a bias diode and ideal thresholds, 0.5 ms at typ, run by hand under
-  the sign-off options: as drawn, with its comparators switched off by the latch (a diagnostic copy), and with
-  ptat_gen idling beside it.
+  the sign-off options: as drawn, with its comparators switched off by the latch, without ls_down, with the
+  current switches driven straight from the latch (these three diagnostic copies), and with ptat_gen idling beside
+  it.
 - rob-1: the 5 ms single-oscillator stall deck (the oscillator with its two thr_buf followers) at typ, run by hand
   under Gear-2 and KLU at trtol 0.03, 0.05, 0.07 and 0.1, reltol 1e-5 and 2e-5, and under Sparse 1.3 at trtol
   0.03, eight processes at once.
@@ -137,10 +149,9 @@ cause, the diagnosis and every solver trial.
 
 ### CPU time
 
-Each run is one single-thread ngspice process. The times are each process's CPU time, or ngspice's own count of its
-elapsed time, measured in sim-3 with up to eight runs at once on 8 cores, and mostly fewer. A full machine slows every
-run about one and a half times (Design failures, runs slower on a full machine), so CI, which runs eight at once
-throughout, sees longer times: those of CI-6 follow the sim-3 table.
+Each run is one single-thread ngspice process. The first table gives each process's CPU time, or ngspice's own count
+of its elapsed time, measured in sim-3 with up to eight runs at once on 8 cores, and mostly fewer. CI runs eight at
+once throughout, so each run there takes longer, as the second table shows.
 
 | Bench | Runs in CI | CPU time of one run (sim-3) | CI budget (`minutes`) |
 |---|---|---|---|
@@ -162,43 +173,45 @@ throughout, sees longer times: those of CI-6 follow the sim-3 table.
 | fault ptat_mirror_area | 20 samples | 20 to 30 s a sample | |
 | faults logic_gray_swap, cap_array_channel | 1 each | under 30 s | |
 
-CPU and wall time of each run of CI-6, under `klu`, read from its run folder by `python3 doc/cpu.py
-build/signoff/trevik` (the logic bench, the flow, the rules and the leaves print no CPU time, and the trim runs were
-void). The conversions are missing: conv_temp at typ was stopped by its 120-minute limit, and the run was stopped with
-the other five unfinished after 82 to 112 minutes.
+CPU and wall time of each run of CI-8, under `klu`, read from its run folder by `python3 doc/cpu.py
+build/signoff/trevik` (the logic bench, the flow, the rules and the leaves print no CPU time; the faults, 218 s of
+wall time in all, are not counted):
 
 | Bench | Runs | CPU minutes of each run | Wall minutes, longest run |
 |---|---|---|---|
-| pulling | 3 | fast_hot 39.5, slow_cold 45.2, typ 42.4 | 45.3 |
-| supply | 3 | fast_hot_temp_37 28.7, slow_cold_temp_37 21.3, typ_temp_37 22.8 | 28.7 |
-| model | 3 | fast_hot 29.8, slow_cold 29.7, typ 25.8 | 26.9 |
-| idd | 1 | typ 9.7 | 9.7 |
-| bias_kick | 3 | fast_hot 4.7, slow_cold 4.5, typ 6.6 | 6.6 |
-| flow | 1 | not printed by the run | 5.1 |
-| leaves | 1 | not printed by the run | 5.1 |
-| abort | 1 | slow_cold 4.6 | 4.6 |
-| logic | 1 | not printed by the run | 0.8 |
-| trim | 20 | not printed by the run | 0.7 |
-| trim_corner | 2 | not printed by the run | 0.7 |
-| startup | 3 | fast_hot 0.2, slow_cold 0.2, typ 0.2 | 0.2 |
-| idle_op | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.2 | 0.2 |
+| conv_temp | 3 | fast_hot 96.1, slow_cold 85.4, typ 94.4 | 92.7 |
+| conv_hum | 3 | fast_hot 86.7, slow_cold 91.7, typ 93.6 | 91.6 |
+| pulling | 3 | fast_hot 29.0, slow_cold 32.2, typ 31.4 | 32.2 |
+| supply | 3 | fast_hot_temp_37 22.6, slow_cold_temp_37 17.0, typ_temp_37 18.3 | 22.6 |
+| model | 3 | fast_hot 18.9, slow_cold 20.0, typ 16.7 | 20.1 |
+| idd | 1 | typ 7.2 | 7.2 |
+| flow | 1 | not printed by the run | 3.1 |
+| bias_kick | 3 | fast_hot 2.7, slow_cold 2.4, typ 2.8 | 2.8 |
+| abort | 1 | slow_cold 2.7 | 2.7 |
+| leaves | 1 | not printed by the run | 2.4 |
+| trim | 20 | 0.4 to 0.5 each | 0.5 |
+| trim_corner | 2 | fast_hot 0.4, slow_cold 0.4 | 0.5 |
+| logic | 1 | not printed by the run | 0.5 |
+| startup | 3 | fast_hot 0.1, slow_cold 0.2, typ 0.1 | 0.2 |
+| idle_op | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.1 | 0.1 |
 | gen_temp | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.1 | 0.1 |
-| gen_mismatch | 20 | 0.0 to 0.1 each | 0.1 |
-| levels | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.0 | 0.1 |
-| rules | 1 | not printed by the run | 0.0 |
+| levels | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 | buf_stb | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
+| gen_mismatch | 20 | 0.0 to 0.0 each | 0.0 |
+| rules | 1 | not printed by the run | 0.0 |
 
-total: 317.3 CPU-minutes printed by 49 runs
+total: 783.3 CPU-minutes printed by 77 runs
 
-The clean-clone `.ci/run` of commit c5a9d5f (CI-4) took 105 minutes on 8 cores and 560 CPU-minutes, three quarters
-of it in the six conversions. CI-6 would have taken over two hours: its runs started in the order of the rows, so the
-first eight runs are supply, idd, pulling and conv_temp at typ, and the last conversions start only when supply and
-pulling end, 24 and 35 minutes in. This misses the 30-minute aim of CI by four times. A conversion costs about 420
-accepted timepoints a decision (slice-1) against the target of 85, and two thirds of them fall in the microsecond
-around each decision, while a comparator's input crosses its threshold going and coming back and the latch's stacked
-nodes settle (Design failures, conversions a third slower at slow_cold). The tight trtol that keeps the kit's sg13_hv
-model out of its NaN sets that count; halving it needs a comparator and latch whose decisions take fewer slow
-crossings, which is not built.
+The whole of CI-8 took 118 minutes and 794 CPU-minutes on 8 cores, four times the 30-minute aim. Its runs started in
+the order of the rows: supply, idd, pulling and conv_temp at typ first, then conv_hum at typ when idd ended (7
+minutes in), three conversions when supply ended (18 to 25 minutes), and conv_hum at fast_hot only when pulling
+ended, 31 minutes in; that one ended last, about 117 minutes in. The conversions took 85 to 96 CPU-minutes each,
+against 63 to 88 in sim-3, with fewer runs on the machine. The aim was half the timepoints of each comparator
+decision; about 500 accepted timepoints a decision on one oscillator (osc-1) set the cost, and neither a three times
+looser trtol (15 % of the CPU, rob-1), nor switching off the comparator that has decided (no CPU saved), nor a drive
+without its run gating (13 % of the timepoints) comes near half (Design failures, half a decision's timepoints out of
+reach). CI-7, before the save-list mend, gave pulling 28.7 to 33.5 CPU-minutes, as CI-8 did, where CI-6 had given
+39.5 to 45.2; what else ran on the machine during CI-6 was not recorded, so that difference has no known cause.
 
 ## Layout
 
