@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 SYMBOLS := $(CELLS:%=build/symbols/%.sym)
 PYTHON ?= python3
 
-.PHONY: all cells symbols rtl test conversion pulling model trim crossings layout layout-leaves leaf-checks leaf-counts core-png logic flow rules clean
+.PHONY: all cells symbols rtl test conversion pulling extracted model trim crossings layout layout-leaves leaf-checks leaf-counts core-png logic flow rules clean
 .DELETE_ON_ERROR:
 
 all: cells rtl $(SYMBOLS)
@@ -37,8 +37,9 @@ symbols: $(SYMBOLS)
 
 rtl: build/rtl/trevik_ctrl.vvp
 
-# ngspice's d_cosim runs the logic through a wrapper with one input and one output vector
-build/rtl/trevik_ctrl.vvp: rtl/trevik_ctrl.sv benches/cosim/trevik_ctrl_cosim.sv
+# ngspice's d_cosim runs the logic, with the benches' host beside it, through a wrapper with one input and one
+# output vector
+build/rtl/trevik_ctrl.vvp: rtl/trevik_ctrl.sv benches/cosim/trevik_ctrl_cosim.sv benches/cosim/readout_host.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trevik_ctrl_cosim -o $@ $^
 
@@ -53,6 +54,10 @@ conversion: all
 
 pulling: all
 	signoff sim signoff/trevik.toml pulling --corner typ --out build/signoff/pulling
+
+# The pulling rows on the extracted core at every corner, outside CI, since the extraction costs more than CI holds
+extracted: all build/layout/trevik_core.gds build/layout/trevik_core_lvs.spice
+	signoff sim benches/extracted.toml pulling --out build/signoff/extracted
 
 # The real-number model against transistors at typical, and the one-point trim of 20 mismatch samples
 model: all

@@ -10,7 +10,7 @@ from measure.edges import crossings, edge_ratio
 from measure.model import format_params, half_period, read_params, read_run_log, reversals
 from model_blocks import HUMIDITY, RELEASE, ROOT, Simulator, block_runs, print_cpu, sensor, write_params
 
-CYCLES = 16
+CYCLES = 4  # a noiseless period repeats, and four resolve a few ppm against the 0.3 % rows
 SWEEP = range(0, 101)  # %RH
 MARGIN = 1.03  # on the predicted length of each transistor run
 
@@ -149,6 +149,7 @@ def main():
     print(figure("rh_reversals", reversals(codes)))
     print(figure("rh_code_0", codes[0]))
     print(figure("rh_code_100", codes[-1]))
+    print(figure("rh_span_counts", codes[-1] - codes[0]))
 
     # CPU TIME
     print_cpu(simulator)

@@ -2,11 +2,13 @@ pulling: humidity-mode ratio of the core with C_RH 0.1 % above C_REF, coupled ag
 .include $ROOT/spice/trevik_core.spice
 
 * SUPPLY AND GROUND IMPEDANCE
-* Both oscillators return through 10 ohm in VDDA and in VSS, the estimate for the shared rails and the package
-* until the drawn core gives its own figure. Every run below uses the same values.
+* The drawn rails give at most 16.3 ohm on VDDA and 17.8 ohm on VSS from a leaf to the core's pins, at the kit's
+* high sheet and via resistance (Core layout notes, supply resistance). Neither core netlist holds that resistance,
+* so both oscillators return through these values in series with the pins. Shared in this way they overstate the
+* coupling, since inside the core each oscillator has a rail of its own. Every run uses the same values.
 vdda vdda_src 0 dc {vdd}
-rvdda vdda_src vdda 10
-rvss vss 0 10
+rvdda vdda_src vdda 16.3
+rvss vss 0 17.8
 vddd vddd vss dc {vddd}
 
 * GENERATORS
@@ -26,7 +28,7 @@ rmode mode_src mode 1k
 
 * SENSOR
 * The start value is 1.001 times the 16 units of C_REF at this corner's cap_carea. One step on short runs of each
-* oscillator alone then sets it.
+* oscillator alone then sets it, with a secant step where one scaling falls short.
 .param crh_start = {1.001 * 16 * (cap_carea * 33.225 * 33.225 + 40e-18 * 4 * 33.225)}
 csensor crh vss {crh_start}
 
@@ -78,6 +80,8 @@ else
   quit
 end
 meas tran six_b trig v(osc_b) val=0.5 rise=2 targ v(osc_b) val=0.5 rise=8
+set six_start = "$&six_b"
+set crh_first = $crh
 rusage totalcputime trantime tranpoints
 
 * C_RH IN ONE STEP
@@ -103,6 +107,34 @@ let check_ratio = six_check / $period_a
 print check_ratio
 set period_b = "$&six_check"
 rusage totalcputime trantime tranpoints
+
+* SECANT STEP
+* The sensor pin's wiring and the period overhead do not scale with C_RH, and on the extracted core they left the
+* one scaling up to 0.024 % short of 1.001. Where the check is more than 0.005 % off, a secant through the two runs
+* of B alone sets C_RH again, and one more run of B alone checks it.
+let miss = abs(check_ratio / 1.001 - 1)
+if miss > 5e-5
+  let slope = ($period_b - $six_start) / ($crh - $crh_first)
+  let next = $crh + (1.001 * $period_a - $period_b) / slope
+  set crh = "$&next"
+  let secant_crh_pf = next * 1e12
+  print secant_crh_pf
+  alterparam crh_start=$crh
+  reset
+  save v(osc_a) v(osc_b)
+  tran 200n $span
+  if length(time) > 1
+    wrdata pulling_b.dat v(osc_b)
+  else
+    echo Error: no operating point for B alone after the secant step
+    quit
+  end
+  meas tran six_secant trig v(osc_b) val=0.5 rise=2 targ v(osc_b) val=0.5 rise=8
+  let secant_ratio = six_secant / $period_a
+  print secant_ratio
+  set period_b = "$&six_secant"
+  rusage totalcputime trantime tranpoints
+end
 
 * COUPLED
 * 64 reference cycles of B after its first edge, and half a period for the last edge of A

@@ -6,7 +6,7 @@ from measure import MeasureError
 from measure.data import direct_operating_points, figure, read_columns
 from measure.edges import crossings, edge_ratio
 
-CYCLES = 16
+CYCLES = 4  # a noiseless period repeats, and four resolve a few ppm against the 0.1 % row
 RELEASE = 100e-6
 
 

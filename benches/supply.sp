@@ -29,14 +29,17 @@ clb osc_b 0 5f
 
 .control
 set num_threads=1
+
+* Four cycles after the first are timed at each supply, and a reference period at 37 C is at most about 55 us, so
+* 0.5 ms leaves one period of room.
 save v(osc_a) v(osc_b)
-tran 200n 1.14m
+tran 200n 0.5m
 wrdata supply_30.dat v(osc_a) v(osc_b)
 alterparam vsupply=3.6
 * reset empties the save list, and a run without one keeps every node in memory, so each run names its vectors
 reset
 save v(osc_a) v(osc_b)
-tran 200n 1.14m
+tran 200n 0.5m
 wrdata supply_36.dat v(osc_a) v(osc_b)
 rusage totalcputime
 .endc
