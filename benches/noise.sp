@@ -42,6 +42,8 @@ iac 0 xcore.cref dc 0 ac 1
 
 .control
 set num_threads=1
+
+* From 1 mHz, since a 16-bit conversion averages over about 3 s
 op
 print i(vit) i(via) v(vh_a) v(vl_a)
 
@@ -49,19 +51,19 @@ ac lin 1 100k 100k
 let c_ref = imag(1/v(xcore.cref))/(2*pi*100e3)
 print c_ref
 
-noise v(nit) vin dec 20 1 10meg
+noise v(nit) vin dec 20 1m 10meg
 setplot noise1
 wrdata noise_it.dat onoise_spectrum
 
-noise v(nia) vin dec 20 1 10meg
+noise v(nia) vin dec 20 1m 10meg
 setplot noise3
 wrdata noise_iref.dat onoise_spectrum
 
-noise v(vh_a) vin dec 20 1 10meg
+noise v(vh_a) vin dec 20 1m 10meg
 setplot noise5
 wrdata noise_vh.dat onoise_spectrum
 
-noise v(vl_a) vin dec 20 1 10meg
+noise v(vl_a) vin dec 20 1m 10meg
 setplot noise7
 wrdata noise_vl.dat onoise_spectrum
 rusage totalcputime

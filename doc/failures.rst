@@ -351,6 +351,12 @@ Operating point of the idle circuit at fast_hot
    options and that supply deck came with the benches on the extracted core and were taken back with them (Whole
    circuit on the extracted core, below), so supply still ramps VDDA from 0 V.
 
+   supply keeps that power-up. Its row needs only the ratio at each supply, which does not depend on how the idle
+   state was reached, and the ramp from 0 V is what the chip sees at power-up, so starting from the idle operating
+   point at 37 C is not needed by any row and is no longer listed as open. Timed over four cycles after the first,
+   each 0.5 ms run resolves a few ppm against the 0.1 % row (0.00029, 0.00099 and 0.00065 % at typ, slow_cold and
+   fast_hot, len-1).
+
 Operating point of the pulling bench
    The pulling bench, whose core returns through 10 ohm in VDDA and in VSS, fails its operating point after the first
    reset (alterparam and reset before the run of oscillator A alone) at every corner, in gmin and source stepping
@@ -375,6 +381,12 @@ Operating point of the pulling bench
    most 3.6 pA at a node, a few nanoamperes in all, against currents of a microampere and more in every row. The
    configuration set both for the benches on the extracted core, and they were taken back with those benches.
 
+   The configuration for ``make extracted``, first with the whole circuit's options under KLU, failed the same point
+   at typ again: dynamic gmin stepping stopped on a singular matrix at a transistor's noise node, and true gmin and
+   source stepping failed after it, while slow_cold and fast_hot converged (ext-2, first attempt). That
+   configuration now sets itl1 5000 and the 1 Tohm shunt, and every run at the three corners reached its point by
+   dynamic gmin stepping (ext-2).
+
 Single-oscillator ratio short of its target
    On the extracted core the one scaling of C_RH left the checked single-oscillator ratio at 1.000798 at typ and
    1.000759 at fast_hot, 0.020 % and 0.024 % short of 1.001, outside the bench's own 0.02 % check (ext-1, runs
@@ -382,6 +394,10 @@ Single-oscillator ratio short of its target
    C_RH, and the extraction adds to the first. A secant step through the two runs of B alone, where the check was
    more than 0.005 % off, brought typ and fast_hot within 3.1 ppm of 1.001 (ext-1). The schematic core's one step
    stays within 15 ppm (pull-1), and the secant step went back with the benches on the extracted core.
+
+   The secant step is now part of the bench whichever core it holds. On the extracted core with the drawn rails'
+   16.3 and 17.8 ohm, the one scaling left the check at 1.000798, 1.000833 and 1.000759 at typ, slow_cold and
+   fast_hot, and the secant run put B alone at 1.0010027, 1.0009998 and 1.0010010 (ext-2).
 
 Whole circuit on the extracted core
    Every bench that holds the core was moved onto the capacitance-only extraction of the drawn core (commit 4de8bc2,

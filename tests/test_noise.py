@@ -1,3 +1,6 @@
+import importlib.util
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -56,3 +59,34 @@ def test_band_outside_the_spectrum_fails():
 def test_window_must_be_positive():
     with pytest.raises(MeasureError):
         allan_deviation(FREQUENCY, np.ones(FREQUENCY.size), 0.0)
+
+
+# CODE NOISE OF THE NOISE BENCH
+SPEC = importlib.util.spec_from_file_location("noise_bench", Path(__file__).resolve().parent.parent / "benches" / "noise.py")
+noise_bench = importlib.util.module_from_spec(SPEC)
+SPEC.loader.exec_module(noise_bench)
+
+POINT = {"it": 1e-6, "iref": 1e-6, "vh": 1.3, "vl": 0.5, "c_ref": 26.6e-12}
+
+
+def spectra(it=1e-30, iref=1e-30, threshold=1e-30):
+    """Flat densities, each far below the others where it is left out."""
+    flat = {"it": it, "iref": iref, "vh": threshold, "vl": threshold}
+    return {name: {"x": FREQUENCY, "density": np.full(FREQUENCY.size, level)} for name, level in flat.items()}
+
+
+def test_white_current_noise_grows_as_the_root_of_the_length():
+    # white noise averages down as 1/sqrt(T) while the code grows as T, so 256 times the cycles give 16 times the counts
+    noise = spectra(iref=1e-15)
+    short = noise_bench.code_noise(POINT, noise, 256)
+    long = noise_bench.code_noise(POINT, noise, 65536)
+    assert long["current"] / short["current"] == pytest.approx(16, rel=0.03)
+    assert short["threshold"] < 1e-6 * short["current"]
+
+
+def test_humidity_mode_counts_the_reference_current_twice():
+    noise = spectra(iref=1e-15)
+    estimate = noise_bench.code_noise(POINT, noise, 256)
+    assert estimate["current_hum"] / estimate["current"] == pytest.approx(np.sqrt(2), rel=1e-9)
+    only_it = noise_bench.code_noise(POINT, spectra(it=1e-15), 256)
+    assert only_it["current_hum"] < 1e-6 * only_it["current"]
