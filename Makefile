@@ -37,9 +37,8 @@ symbols: $(SYMBOLS)
 
 rtl: build/rtl/trevik_ctrl.vvp
 
-# ngspice's d_cosim runs the logic, with the benches' host beside it, through a wrapper with one input and one
-# output vector
-build/rtl/trevik_ctrl.vvp: rtl/trevik_ctrl.sv benches/cosim/trevik_ctrl_cosim.sv benches/cosim/readout_host.sv
+# ngspice's d_cosim runs the logic through a wrapper with one input and one output vector
+build/rtl/trevik_ctrl.vvp: rtl/trevik_ctrl.sv benches/cosim/trevik_ctrl_cosim.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -s trevik_ctrl_cosim -o $@ $^
 

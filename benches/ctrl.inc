@@ -2,7 +2,7 @@
 * its corner's VDDD as vlogic. Without it they hold the typical corner's 1.2 V.
 * Icarus sees no edge on an input that is already low at time zero, so RST_N must start high
 * and fall after the first timestep, or every register stays unknown until START.
-.subckt ctrl_cosim vddd vss rst_n start mode long_count sclk osc_a osc_b sdo dtr run amode readout_done
+.subckt ctrl_cosim vddd vss rst_n start mode long_count sclk osc_a osc_b sdo dtr run amode
 + vlogic=1.2
 
 * INPUT PIN LOAD
@@ -16,20 +16,19 @@ cosc_b  osc_b      vss 5f
 
 * INPUT BRIDGES
 ain [%vd(rst_n vss) %vd(start vss) %vd(mode vss) %vd(long_count vss) %vd(sclk vss)
-+ %vd(osc_a vss) %vd(osc_b vss) %vd(dtr vss)]
-+ [rst_n_d start_d mode_d long_d sclk_d osc_a_d osc_b_d dtr_pin_d] ctrl_threshold
++ %vd(osc_a vss) %vd(osc_b vss)]
++ [rst_n_d start_d mode_d long_d sclk_d osc_a_d osc_b_d] ctrl_threshold
 .model ctrl_threshold adc_bridge in_low={vlogic/2} in_high={vlogic/2}
 
-* LOGIC AND HOST
-* Bits map to each vector most significant first, in the order of the wrapper's ports. The host in the wrapper
-* clocks SCLK once it sees DTR at the pin, and raises readout_done after the last bit.
-alogic [rst_n_d start_d mode_d long_d sclk_d osc_a_d osc_b_d dtr_pin_d]
-+ [sdo_d dtr_d run_d amode_d sclk_host_d done_d] ctrl_logic
+* LOGIC
+* Bits map to each vector most significant first, in the order of the wrapper's ports.
+alogic [rst_n_d start_d mode_d long_d sclk_d osc_a_d osc_b_d]
++ [sdo_d dtr_d run_d amode_d] ctrl_logic
 .model ctrl_logic d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/trevik_ctrl.vvp"]
 
 * OUTPUT DRIVERS
-aout [sdo_d dtr_d run_d amode_d sclk_host_d done_d] [%vd(sdo_src vss) %vd(dtr_src vss) %vd(run_src vss)
-+ %vd(amode_src vss) %vd(sclk_src vss) %vd(done_src vss)] ctrl_driver
+aout [sdo_d dtr_d run_d amode_d] [%vd(sdo_src vss) %vd(dtr_src vss) %vd(run_src vss)
++ %vd(amode_src vss)] ctrl_driver
 .model ctrl_driver dac_bridge out_low=0 out_high={vlogic} out_undef={vlogic/2}
 + t_rise=2n t_fall=2n
 
@@ -37,6 +36,4 @@ rsdo   sdo_src   sdo   1k
 rdtr   dtr_src   dtr   1k
 rrun   run_src   run   1k
 ramode amode_src amode 1k
-rsclk  sclk_src  sclk  1k
-rdone  done_src  readout_done 1k
 .ends ctrl_cosim
