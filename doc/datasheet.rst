@@ -148,23 +148,79 @@ then clocks 9 or 17 bits out on SDO, and SCLK edges before DTR are ignored. DTR 
      - 11.00 ms
      - 9.98 ms
 
-A 16-bit conversion takes 256 times as long, about 2.8 s at typ. The conversion times come from the conversion
-benches of run sim-3 (transistors and RTL, schematic), and the periods from the block runs of the model bench in the
-same run.
+A 16-bit conversion takes 256 times as long. The conversion times come from the conversion benches of run sim-3
+(transistors and RTL, schematic), the 16-bit ones scaled from them, and the periods from the block runs of the model
+bench in the same run. In the benches the host starts SCLK 5 us after it sees DTR, at 100 kHz.
+
+Resolution by mode
+------------------
+
+The two lengths trade resolution against conversion time. At 37 C the temperature-mode code is 256 times a ratio of
+0.989 to 1.008 over process (supply bench at 37 C, len-1), and the ratio rises by 0.57 %/C, so one count of the
+8-bit code is about 0.68 C. That is coarser than the 0.5 C to be resolved over 30 to 45 C, so the 0.5 C reading
+uses the 16-bit mode.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - 8-bit (LONG = 0)
+     - 16-bit (LONG = 1)
+   * - Word on SDO
+     - 9 bits
+     - 17 bits
+   * - Temperature, counts per C at 37 C
+     - 1.46
+     - 374
+   * - Temperature, one count
+     - 0.68 C
+     - 0.0027 C
+   * - Temperature, noise estimate at typ
+     - 0.11 counts rms, 0.075 C
+     - 43 counts rms, 0.11 C
+   * - Humidity, counts per %RH at typ
+     - 0.128
+     - 32.7
+   * - Humidity, noise estimate at typ
+     - 0.12 counts rms, 0.9 %RH
+     - 45 counts rms, 1.4 %RH
+   * - Conversion time, slow_cold to fast_hot
+     - 9.0 to 13.2 ms
+     - 2.3 to 3.4 s
+
+The noise figures are the estimate of the Noise section (noise bench, noise-1). The counts per %RH come from the
+model's humidity ratio at typ, 1.00097 at 50 %RH for 26.65 pF at the pin (model bench, hum-1), and the sensor slope.
 
 Results
 -------
 
-Every figure below comes from the schematics with estimated wire loads. The benches simulate the schematic core, so
-nothing is extracted. A figure marked model comes from the real-number model with its parameters from block runs at that corner.
-Each cell is the worst value at that corner, over the samples where the row has them. The runs are named in the
-README.
+Every figure in the table below comes from the schematics with estimated wire loads, since the benches of CI
+simulate the schematic core. The pulling figures on the extracted core follow the table. A figure marked model comes
+from the real-number model with its parameters from block runs at that corner. Each cell is the worst value at that
+corner, over the samples where the row has them. The runs are named in the README.
 
 .. include:: rows.rst
 
 The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling rows
-are written for the extracted core; their figures here come from the schematic core, and on the capacitance-only
-extraction of the drawn core a trial run gave 12.5, 18.3 and 33.4 ppm at slow_cold, typ and fast_hot (ext-1).
+are written for the extracted core. In the table their figures come from the schematic core. On the
+capacitance-only extraction of the drawn core, with the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by
+both oscillators, ``make extracted`` gives the following (ext-2, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pulling, extracted core
+     - slow_cold
+     - typ
+     - fast_hot
+   * - Error against the single-oscillator runs
+     - 6.5 ppm
+     - 18.1 ppm
+     - 33.3 ppm
+   * - Single-oscillator ratio T_B/T_A after the secant step
+     - 1.0009992
+     - 1.0010024
+     - 1.0010005
 
 Plots
 -----
@@ -176,8 +232,9 @@ Plots
 
 .. figure:: plots/humidity_code.png
 
-   8-bit humidity code of the model from 0 to 100 %RH at each corner (sim-3). One count is 7.7 %RH in 8-bit mode,
-   and a 16-bit conversion resolves 0.03 %RH.
+   8-bit humidity code of the model from 0 to 100 %RH at each corner (sim-3). One count is 7.0 to 8.6 %RH in 8-bit
+   mode, and a 16-bit count 0.03 %RH. The offset between the corners is the spread of C_REF, which the sealed
+   baseline of the Humidity section removes.
 
 .. figure:: plots/trimmed_error.png
 
@@ -209,39 +266,101 @@ A worked example in 16-bit mode:
 - Later the part reads N = 69500. The trimmed code is 69500 x 65578 / 68200 = 66828, a ratio of 1.01971.
 - Near 37 C the nominal curve rises by 0.573 %/C, so the reading is 37 + (1.01971 / 1.00064 - 1) / 0.00573 = 40.3 C.
 
-Noise
------
+Humidity
+--------
 
-This is an estimate from ngspice .noise at the operating point (noise bench, sim-3, schematic), not a transient noise
-run. The currents I_T and I_REF are taken at the oscillator input diodes, and the followers of osc A's V_H and V_L
-at their outputs.
+The raw humidity code follows the sensor against the on-chip C_REF, and C_REF moves with the MIM corner while the
+sensor does not. At 50 %RH the 8-bit code is 233 at slow_cold, 256 at typ and 284 at fast_hot, while the whole range
+from 0 to 100 %RH moves it by 12 to 14 counts (model bench at 30 and 45 C, hum-1). A process corner therefore moves
+the raw code by about twice the humidity range, and humidity is read against a code N_seal that the host stores once
+the package is sealed, in the same mode and length, at a known humidity h_seal. C_REF, the two currents and the
+thresholds are the same in both readings, so they cancel in the ratio N / N_seal, and
 
-- The currents are averaged over one conversion, so their effect is their Allan deviation over the 8-bit window (9
-  to 13 ms). This gives 58 to 74 ppm for I_T and 168 ppm for I_REF, taken as independent although they share ip.
-- The thresholds count twice. Below one decision rate their Allan deviation scales the window V_H - V_L. Above it
-  each decision draws its own error, and the errors add up as a random walk over the 512 decisions of the window.
-  Osc B's followers are taken to be as noisy as osc A's and independent of them, with the shared ladder counted
-  twice.
+    h = h_seal + (N / N_seal - 1) (C_seal + C_pin) / S
+
+where S = 0.0133 pF/%RH is the slope of the sensor, C_seal its capacitance at h_seal and C_pin = 66 fF the core's own
+capacitance at CRH (model block run at typ, hum-1).
+
+A worked example in 16-bit mode at typ:
+
+- The package is sealed dry, so h_seal = 0 %RH and C_seal = 25.92 pF. The stored code is N_seal = 63962, a ratio
+  of 0.97599.
+- Later the part reads N = 64450, 488 counts above N_seal.
+- The reading is (64450 / 63962 - 1) x (25.92 pF + 0.066 pF) / 0.0133 pF = 14.9 %RH.
+
+Moisture is reported when the code rises above N_seal by the detection threshold below. The threshold must stay
+above the code's noise and its drift with temperature. Over 30 to 45 C the humidity-mode ratio at 50 %RH moves by
+47, 52 and 64 ppm at slow_cold, typ and fast_hot, which is under 0.02 counts of an 8-bit code and 2.8 to 4.7 counts
+of a 16-bit code (transistor runs of the model bench at 30 and 45 C, hum-1). The bench's sensor has no temperature
+coefficient, so a real sensor's own drift adds to these figures.
 
 .. list-table::
    :header-rows: 1
 
-   * - 8-bit code noise (rms counts)
+   * - Detection threshold above N_seal
+     - 8-bit
+     - 16-bit
+   * - Threshold
+     - 2 counts
+     - 280 counts
+   * - Noise estimate and drift over 30 to 45 C
+     - 0.12 counts rms, 0.02 counts
+     - 45 counts rms, 4.7 counts
+   * - Humidity rise detected, slow_cold / typ / fast_hot
+     - 17 / 16 / 14 %RH
+     - 9.4 / 8.6 / 7.7 %RH
+
+In 8-bit mode a single reading can differ from N_seal by one count of quantization alone, so the threshold is two
+counts. In 16-bit mode the threshold is six times the noise estimate plus the drift.
+
+Noise
+-----
+
+This is an estimate from ngspice .noise at the operating point (noise bench, noise-1, schematic), not a transient
+noise run. The currents I_T and I_REF are taken at the oscillator input diodes, and the followers of osc A's V_H and
+V_L at their outputs.
+
+- The currents are averaged over one conversion, so their effect is their Allan deviation over the window, 9 to 13
+  ms in 8-bit mode and 2.3 to 3.4 s in 16-bit mode. Over the 8-bit window this gives 58 to 74 ppm for I_T and 168
+  ppm for I_REF, taken as independent although they share ip. In humidity mode both oscillators run on copies of
+  I_REF, taken as independent too, although they share ref_gen's own noise, so that estimate is high.
+- The thresholds count twice. Below one decision rate their Allan deviation scales the window V_H - V_L. Above it
+  each decision draws its own error, and the errors add up as a random walk over the 2^(n+1) decisions of the
+  window. Osc B's followers are taken to be as noisy as osc A's and independent of them, with the shared ladder
+  counted twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Code noise (rms counts)
      - slow_cold
      - typ
      - fast_hot
-   * - From the currents
-     - 0.033
+   * - 8-bit, temperature, from the currents
+     - 0.034
      - 0.046
      - 0.061
-   * - From the thresholds
+   * - 8-bit, temperature, from the thresholds
      - 0.070
      - 0.100
      - 0.133
-   * - Total
+   * - 8-bit, temperature, total
      - 0.078
      - 0.110
      - 0.146
+   * - 8-bit, humidity, total
+     - 0.116
+     - 0.117
+     - 0.117
+   * - 16-bit, temperature, total
+     - 30
+     - 43
+     - 57
+   * - 16-bit, humidity, total
+     - 45
+     - 45
+     - 45
 
-The quantization noise of one count is 0.29 counts rms, so an 8-bit code is limited by its resolution. The
-comparators' own input noise is not in the estimate.
+The quantization noise of one count is 0.29 counts rms, so an 8-bit code is limited by its resolution. Over the
+16-bit window the low-frequency noise of the currents and thresholds no longer averages down, and the code noise is
+about 650 ppm of the code, 0.11 C at 37 C. The comparators' own input noise is not in the estimate.

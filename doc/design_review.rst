@@ -1,11 +1,12 @@
 Design review
 =============
 
-The plan was reviewed before any design work, by reading and hand calculation against the kit's model cards. A second
-reading of the plan added R10 and R11, and a review of the first landing, with short runs on a copy, added R12 to
-R24. The table keeps each failing case with its fix and the bench that covers it.
-"Run" says whether that bench has been run on the present design, and where. The runs are those named in the
-README's results.
+The plan was reviewed before any design work, by reading and hand calculation against the kit's model cards. A
+second reading of the plan added R10 and R11, and a review of the first landing, with short runs on a copy, added
+R12 to R24. A review of the second landing added R25 to R28, and a reading of the changed plan R29 to R33, two of
+which (R28 and R33) belong to the sleep mode that is later work. The table keeps each failing case with its fix and
+the bench that covers it. "Run" says whether that bench has been run on the present design, and where. The runs are
+those named in the README's results.
 
 .. list-table::
    :header-rows: 1
@@ -58,8 +59,9 @@ README's results.
      - At codes near 400 the 0.3 % model row allows two counts of disagreement.
      - medium
      - A model target of 0.1 %, started from the transistors' release state.
-     - The model bench against 16-cycle transistor runs in each mode (rows ``model_ratio_temp`` and
-       ``model_ratio_hum``), and the model's code beside each conversion (``model_code_temp``, ``model_code_hum``).
+     - The model bench against transistor runs of four cycles after the first in each mode (rows
+       ``model_ratio_temp`` and ``model_ratio_hum``), and the model's code beside each conversion
+       (``model_code_temp``, ``model_code_hum``).
      - model through ``signoff sim`` at every corner (sim-3): at most 0.0026 % and 0.041 %
    * - R6
      - The CI time was miscounted by more than a factor of two.
@@ -108,10 +110,10 @@ README's results.
      - Both oscillators share VDDA and VSS, and a comparator and latch pulse of about 100 uA in 10 ohm moves the
        other oscillator's threshold by more than the 200 ppm row allows, yet the bench had ideal rails.
      - medium
-     - The pulling bench feeds VDDA and VSS through 10 ohm each, the same in the coupled and single runs. The value is
-       an estimate until the core is drawn and its rail resistance is calculated.
+     - The pulling bench feeds VDDA and VSS through the drawn rails' largest resistance, 16.3 and 17.8 ohm at the
+       kit's high sheet and via resistance, shared by both oscillators and the same in the coupled and single runs.
      - pulling, every corner.
-     - pull-1 at every corner: 15.7 to 36.6 ppm on the schematic core
+     - ext-2 at every corner on the extracted core: 6.5 to 33.3 ppm; CI-10_R11
    * - R12
      - Whole-circuit transients ran first-order steps, 5.6 times the timepoints of Gear-2 on the same slice, and no
        conversion finished.
@@ -211,3 +213,78 @@ README's results.
      - The R14 runs and the conversions after a mode change.
      - mode_sw holds the unselected capacitor at oscillator B's V_L buffer. The idle operating point still needs
        the transient fallback (R14)
+   * - R25
+     - One ``.ci/run`` took 118 of CI's 120 minutes, and the drawn core could not enter the benches, since the
+       extraction adds about 28 % to the CPU of a conversion slice.
+     - high
+     - supply and the model's transistor runs time four cycles after the first, the conversions end once the host
+       has read the result after DTR, and the longest rows come first in the locked limits. The leaner chain from
+       comparator to current switch and the core's layout key in the benches are not built, and until then
+       ``make extracted`` runs the pulling bench on the extracted core at every corner.
+     - The README's CPU table of the final ``.ci/run``, with its total and wall time, and the side-by-side runs of
+       the present and the shortened supply and model benches.
+     - CI-10_R25
+   * - R26
+     - The raw humidity code carries the MIM corner of C_REF, about twice the 12 to 14 counts of the whole humidity
+       range, so a host reading humidity from the raw code is wrong at a process corner.
+     - medium
+     - Humidity is read as the ratio of the code to a code stored once the package is sealed, and the datasheet
+       gives the formula, a worked example and the detection threshold in counts in each mode.
+     - Own row ``rh_span``, the 8-bit code change from 0 to 100 %RH at every corner (model, at least 10 counts),
+       and the datasheet's humidity section.
+     - CI-10_R26
+   * - R27
+     - In 8-bit mode one count is about 0.68 C, coarser than the 0.5 C to be resolved, and the datasheet did not say
+       which mode resolves it.
+     - low
+     - The datasheet gives the resolution, noise estimate and conversion time of each mode, and names the 16-bit
+       mode for the 0.5 C reading.
+     - The datasheet's resolution table, with the noise bench's 16-bit estimate.
+     - CI-10_R27
+   * - R28
+     - The analog part draws 23.5 uA while idle, more than while converting, and an implant idles almost all the
+       time.
+     - medium, later
+     - Sleep between conversions, with both generators off and each capacitor tied to VSS.
+     - A row of the project's own for the sleeping current, and the release figures after a wake.
+     - Not built. The idle current is held by own row ``idle_current`` (at most 25 uA at typ)
+   * - R29
+     - A drive that steers its switches straight from the latch loses the idle state: with run low the source
+       charges the capacitor against a follower that sinks only its tail, and every release row fails.
+     - high
+     - Keep osc_drive's run gating, and move it off the decision path only in a chain that a whole-circuit slice
+       shows to pay. Keep run in the comparator's output stage (R17).
+     - The release rows ``release_*`` and ``idle_current`` at every corner where they run.
+     - CI-10_R29
+   * - R30
+     - supply started from the idle operating point at 37 C would lose its figure, since that point fails gmin and
+       source stepping at ff for 3.0 to 3.6 V and at tt for 3.0 V.
+     - medium
+     - supply keeps its power-up from 0 V and its release at 100 us, and times four cycles after the first at each
+       supply.
+     - supply at every corner (row ``supply_sensitivity``).
+     - CI-10_R30
+   * - R31
+     - On the extracted core one scaling of C_RH leaves the single-oscillator ratio about 200 ppm short of 1.001,
+       outside the bench's own check.
+     - medium
+     - A secant run of B alone where the check is more than 50 ppm off, and six periods after the first.
+     - pulling at every corner on the extracted core (``make extracted``).
+     - ext-2: the check after one scaling was 1.000798, 1.000833 and 1.000759 at typ, slow_cold and fast_hot, and
+       the secant run put B alone at 1.0010027, 1.0009998 and 1.0010010; pulling 18.1, 6.5 and 33.3 ppm (extracted
+       core)
+   * - R32
+     - A looser trtol saves CPU but is shown clean over a few hundred decisions only, while one ``.ci/run`` makes
+       about 8000, and a stall leaves a met row without a figure.
+     - high
+     - trtol stays at 0.03. The CPU is cut in the bench lengths instead.
+     - The total CPU and wall time of one ``.ci/run`` in the README.
+     - CI-10_R32
+   * - R33
+     - After a sleep, osc B's V_L follower charges C_T and the CRH pin together from 0 V, and 70 us of START leaves
+       the capacitor about 30 mV short at slow_cold.
+     - medium, later
+     - Tie each capacitor to VSS while asleep, and state at least 100 us of START after a sleep, or raise that
+       follower's tail while START is high.
+     - A wake at slow_cold with both of osc B's capacitors at 0 V, printing the release figures.
+     - Not built, since there is no sleep mode yet

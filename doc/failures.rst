@@ -271,6 +271,30 @@ Every node kept after a reset
    for two vectors, with eight or nine processes on the machine in both. Each run now names its vectors again after
    the reset.
 
+Readout host with delays in Icarus
+   To end each conversion soon after DTR instead of at 14.1 ms, a first host sat in the logic's d_cosim wrapper: a
+   Verilog module that waited for DTR and then clocked SCLK with delays of 5 us. A bench of the logic and that host on
+   ideal oscillators read the right code, but in the clean-clone CI run CI-10 three of the six conversions stopped
+   near their DTR with 'time reversal in Icarus Shim VPI' (conv_temp and conv_hum at typ, conv_hum at fast_hot). A
+   Verilog delay lets Icarus run ahead to its next event, and when ngspice then rejects a timestep and steps back, the
+   shim stops. The three others read their codes with no error. The host now lives in the deck's control script:
+   the transient pauses when DTR rises after the release, the SCLK source is given a start 5 us later, and the run
+   resumes until 5 us after the last falling edge. The logic's wrapper is as before, with no delays.
+
+Model bench above half of its former CPU
+   The model bench was to cost at most half of its CPU once its two transistor runs timed four cycles after the first
+   instead of sixteen. Run side by side with the former bench on one machine, it took 53 %, 57 % and 55 % at typ,
+   slow_cold and fast_hot (4.6 against 8.6, 6.0 against 10.4 and 5.8 against 10.6 CPU-minutes, len-1), while supply
+   took 37 to 41 %. The transistor runs fell to 38 to 41 % of their former timepoints, but the block runs that feed
+   the model stay at 2.0 to 2.9 CPU-minutes a corner, 43 to 49 % of the new bench. Each of the four to six overhead
+   runs powers the whole analog circuit up from 0 V, and 730 to 1,100 of its 4,200 to 5,500 timepoints fall in the
+   10 us ramp, where the generators start. The window cannot start one edge earlier either. The first reference edge
+   after release comes one whole period later, and the measuring oscillator's first edge comes after it wherever that
+   oscillator is the slower one (slow_cold in temperature mode) and only 10 to 41 ns before it at typ, so each run
+   would still have to be long enough for the later case. The block runs are unchanged, since the conversions' model
+   codes are made from the same runs, and the model bench stays above half. It costs 4.6 to 6.0 CPU-minutes against
+   85 to 96 for a conversion, so the CI time does not rest on it.
+
 Idle current above the running current
    With START high the precharge ties each sense node to V_L, so the low comparator sits at its trip point and its
    output inverter conducts. The idle current was 26.7 uA at typ against 20.7 uA while converting (idd, schematic).

@@ -78,7 +78,8 @@ cells are not included.
      - 7.6 to 11.4 ohm
 
 At the high-resistance corner (0.103 ohm/sq, 20 ohm per cut) the totals reach 16.3 ohm on VDDA and 17.8 ohm on VSS.
-The pulling bench still feeds the core through its 10 ohm estimate in each supply.
+The pulling bench feeds the core through the high-corner totals, 16.3 ohm in VDDA and 17.8 ohm in VSS, shared by
+both oscillators, on the schematic core in CI and on the extracted core through ``make extracted``.
 
 Capacitor array
 ---------------

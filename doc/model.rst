@@ -3,7 +3,7 @@ Model bench
 
 The model bench checks the real-number model of the two oscillators against transistors at each corner. Short
 block runs at the corner give the model its parameter file. The model is then compared in each mode with a run of
-the whole analog circuit over 16 reference cycles, and finally swept from 0 to 100 %RH.
+the whole analog circuit over four reference cycles after the first, and finally swept from 0 to 100 %RH.
 
 ``benches/model.py`` is a command bench on trevik_core, ptat_gen, ref_gen and ls_up, so its netlist holds every cell
 of the analog circuit. The block runs are in ``benches/model_blocks.py``, which the trim and conversion benches can
@@ -64,12 +64,12 @@ Transistor runs and model runs
 
 The transistor runs drive the whole analog circuit (``spice/trevik.spice``, with its cells from the run's netlist)
 as the supply bench does, at the corner's VDDA. Run rises through 1 kohm at 100 us, and the sensor is at 50 %RH.
-Each run lasts 18 reference periods and one measuring period after release, with 3 % to spare, as the parameter
+Each run lasts six reference periods and one measuring period after release, with 3 % to spare, as the parameter
 file predicts them. The model runs in Icarus under trevik_ctrl (``benches/model_top.sv``), which releases it once
 for an 8-bit conversion, logs every rising oscillator edge and reads the code on SDO.
 
 Both ratios are timed from edges in the same way. The window starts at the second reference edge after release
-and runs for 16 reference cycles. In temperature mode the reference is osc A and the ratio is f_B/f_A. In humidity
+and runs for four reference cycles. In temperature mode the reference is osc A and the ratio is f_B/f_A. In humidity
 mode the reference is osc B and the ratio is f_A/f_B.
 
 The sweep writes a parameter file for each step from 0 to 100 %RH, with C_RH = 25.92 pF + 0.0133 pF/%RH plus the
@@ -79,7 +79,7 @@ down.
 Results
 -------
 
-The figures come from ``signoff sim signoff/trevik.toml model`` at each corner on the schematic (run sim-3 of the
+The figures come from ``signoff sim signoff/trevik.toml model`` at each corner on the schematic (run len-1 of the
 README), with the solver options of the sign-off configuration. The ratios are from transistors (circuit) and from
 the model, and the codes from the model.
 
@@ -95,17 +95,17 @@ the model, and the codes from the model.
      - 1.0006, 1.0006
      - 1.3269, 1.3269
    * - temp_ratio_error_pct
-     - 0.0026
-     - 0.0004
-     - 0.0012
+     - 0.0027
+     - 0.0016
+     - 0.0006
    * - Humidity ratio, circuit and model
-     - 0.91136, 0.91124
-     - 1.0010, 1.0009
+     - 0.91135, 0.91124
+     - 1.0009, 1.0009
      - 1.1101, 1.1106
    * - hum_ratio_error_pct
-     - 0.0130
-     - 0.0005
-     - 0.0412
+     - 0.0116
+     - 0.0002
+     - 0.0411
    * - Model code, temperature and humidity mode
      - 182, 233
      - 256, 256
@@ -116,13 +116,15 @@ the model, and the codes from the model.
      - 277, 291, 0
 
 Every ratio error is under the 0.1 % design target. The conversions print the model's code for their own corner
-beside the transistor code (rows model_code_temp and model_code_hum).
+beside the transistor code (rows model_code_temp and model_code_hum). With sixteen cycles in sim-3 the ratio errors
+were 0.0026, 0.0004 and 0.0012 % in temperature mode and 0.0130, 0.0005 and 0.0412 % in humidity mode, so four cycles
+move them by at most 15 ppm.
 
 CPU time
 --------
 
-Each ngspice run is one single-thread process. These are the CPU seconds of each child process in sim-3, measured
-while other runs shared the machine.
+Each ngspice run is one single-thread process. These are the CPU seconds of each child process in len-1, with 5 to 10
+processes on the machine.
 
 .. list-table::
    :header-rows: 1
@@ -132,28 +134,28 @@ while other runs shared the machine.
      - typ
      - fast_hot
    * - Block runs (capacitances, idle circuit, 6, 4 and 6 overhead runs)
-     - 330 s
-     - 149 s
+     - 175 s
+     - 118 s
      - 164 s
    * - Transistor run, temperature mode
-     - 321 s, 34,172 timepoints
-     - 238 s, 34,048 timepoints
-     - 251 s, 38,261 timepoints
+     - 86 s, 13,983 timepoints
+     - 77 s, 12,989 timepoints
+     - 90 s, 14,381 timepoints
    * - Transistor run, humidity mode
-     - 357 s, 36,774 timepoints
-     - 246 s, 34,918 timepoints
-     - 260 s, 35,479 timepoints
+     - 86 s, 14,654 timepoints
+     - 81 s, 13,142 timepoints
+     - 96 s, 13,765 timepoints
    * - Icarus (two model runs and 101 sweep runs) and Python
-     - 3 s
+     - 2 s
      - 2 s
      - 3 s
    * - Whole bench
-     - 16.8 min
-     - 10.6 min
-     - 11.3 min
+     - 6.0 min
+     - 4.6 min
+     - 5.8 min
 
-An overhead run costs 27 to 57 s of CPU, most of it in the two decisions of each of its three periods. The two
-transistor runs are three quarters of the bench, at about 370 timepoints a decision as in the conversions.
+An overhead run costs 24 to 32 s of CPU, and 730 to 1,100 of its timepoints fall in the 10 us ramp of VDDA. The block
+runs are now about half of the bench (Design failures, model bench above half of its former CPU).
 
 Trim bench
 ==========

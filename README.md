@@ -27,12 +27,13 @@ which is shifted out on SDO after DTR rises.
 
 ## Results
 
-Every figure below comes from the schematics, with estimated wire loads, in ngspice 45 at the three corners of the
-locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff, 3.6 V, 85 C, bcs
-passives). These benches simulate the schematic core, so nothing here is extracted. Each cell is the worst value at that corner, over the
-samples where the row has them, and a blank cell is a corner that the row does not judge. The source says whether a
-figure comes from transistors, the real-number model or the RTL. The datasheet has the same table with the
-conversion timing, the trim and the noise estimate.
+Every figure in the table below comes from the schematics, with estimated wire loads, in ngspice 45 at the three
+corners of the locked limits: typ (tt, 3.3 V, 37 C), slow_cold (ss, 3.0 V, -20 C, wcs passives) and fast_hot (ff,
+3.6 V, 85 C, bcs passives). The benches of CI simulate the schematic core, so nothing in the table is extracted; the
+pulling rows on the extracted core follow it. Each cell is the worst value at that corner, over the samples where
+the row has them, and a blank cell is a corner that the row does not judge. The source says whether a figure comes
+from transistors, the real-number model or the RTL. The datasheet has the same table with the conversion timing,
+the resolution of each mode, the humidity baseline, the trim and the noise estimate.
 
 <!-- rows: written by doc/rows.py -->
 | Row | Limit | slow_cold | typ | fast_hot | Source | Run | Status |
@@ -85,14 +86,37 @@ conversion timing, the trim and the noise estimate.
 | leaf_rules | at most 0 violations |  | 0 |  | drawn leaves | CI-8 | met |
 <!-- end of rows -->
 
+On the capacitance-only extraction of the drawn core, `make extracted` runs the pulling bench at every corner, with
+the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by both oscillators (ext-2, extracted core):
+
+| Row | Limit | slow_cold | typ | fast_hot | Source | Run |
+|---|---|---|---|---|---|---|
+| pulling | at most 200 ppm | 6.48 | 18.1 | 33.3 | transistors, extracted core | ext-2 |
+| pulling_stretch | at most 50 ppm | 6.48 | 18.1 | 33.3 | transistors, extracted core | ext-2 |
+
+signoff's own table for that run labels these values "on the schematic", although the netlist of trevik_core in its
+run folder is Magic's extraction with 656 capacitors and no estimated wire load; only ptat_gen and ref_gen around it
+are schematics.
+
 The runs:
 
-- CI-8: the clean-clone `.ci/run` of commit 4dc027c, on these circuits and benches under the sign-off options with
-  `klu`. It took 118 minutes on 8 cores. pytest passed (90 tests), `signoff/trevik_core.toml` gave SIGNOFF PASS, and
-  `signoff/trevik.toml` passed 42 of its 43 spec items and all four faults, so its verdict was SIGNOFF FAIL: the
-  one failed item was the pending row of the pulling rows, under which nothing failed. That row has since been taken
-  out of `signoff/pending`; no `.ci/run` has run since. The table is written from CI-8's `values.csv` by
-  `doc/rows.py`; the trim's 20 samples ran at typ alone, as signoff runs a row with samples.
+- CI-10: CI10_SUMMARY
+- len-1: the supply and model benches of commit 01baedf (sixteen cycles) and of commit 12cc990 (four cycles after
+  the first) through `signoff sim`, each corner's pair started together on one machine, with 5 to 10 processes on
+  it. The CPU time section has the figures.
+- ext-2: `make extracted` on commit 1628193, the pulling bench at every corner on the capacitance-only extraction of
+  the drawn core. A first attempt with the whole circuit's solver options stopped at the operating point at typ
+  (Design failures, operating point of the pulling bench).
+- hum-1: `signoff sim signoff/trevik.toml model --at temp=30,45` at every corner on commit 12cc990, for the
+  humidity code's drift over 30 to 45 C.
+- noise-1: `signoff sim signoff/trevik.toml noise` at every corner on the noise bench of commit 1628193.
+- conv-1: conv_temp at typ through `signoff sim` on commit 12cc990, stopped after 38 CPU-minutes when CI-10 started,
+  so it gave no figure.
+- CI-8: the clean-clone `.ci/run` of commit 4dc027c, on the circuits and benches before the bench lengths were cut,
+  under the sign-off options with `klu`. It took 118 minutes on 8 cores. pytest passed (90 tests),
+  `signoff/trevik_core.toml` gave SIGNOFF PASS, and `signoff/trevik.toml` passed 42 of its 43 spec items and all
+  four faults, so its verdict was SIGNOFF FAIL: the one failed item was the pending row of the pulling rows, under
+  which nothing failed.
 - sim-3: `signoff sim signoff/trevik.toml BENCH` of every bench at the corners of its rows, on the circuits of CI-8
   (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options of the time (Sparse 1.3,
   before `klu`). Its figures were the table's until CI-8; the CPU times below come from it.
@@ -219,7 +243,8 @@ The core is drawn in Magic (`layout/trevik_core.tcl`): the common-centroid array
 dummies above, and the two oscillators' leaf cells below, A left of the centre line and B right of it. It is
 821.1 x 350.2 um. `signoff run signoff/trevik_core.toml` checks it with the kit's DRC deck, netgen LVS against the
 schematic core and a capacitance-only extraction, and simulates the idle operating point on the extracted core. The
-benches of `signoff/trevik.toml` still simulate the schematic core. The layout notes in `doc/` give the checks and
+benches of `signoff/trevik.toml` still simulate the schematic core, and `make extracted` runs the pulling bench on
+the extracted core through `benches/extracted.toml`, which CI does not run. The layout notes in `doc/` give the checks and
 the supply resistance. The picture is made by `make core-png`.
 
 ![trevik_core layout](doc/trevik_core.png)
@@ -267,7 +292,8 @@ The tests (pytest on the measurement package, then `signoff run` on `signoff/tre
 source, runs `make test` and prints `signoff/pending`. Outside CI, `make crossings` runs the block benches at the
 crossings of process, supply and temperature, and `make layout` draws and checks the capacitor array. `make logic`,
 `make flow` and `make rules` run the logic bench, the logic flow and the own layout rule counts alone. `make model`
-runs the model bench at typical and `make trim` the trim of 20 mismatch samples. `doc/rows.py` writes the table of
+runs the model bench at typical and `make trim` the trim of 20 mismatch samples. `make extracted` runs the pulling
+bench at every corner on the extracted core, about 17 CPU-minutes a corner (ext-2). `doc/rows.py` writes the table of
 rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 
 ## Layout of the repository
@@ -279,7 +305,7 @@ rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 | `rtl/` | trevik_ctrl, the conversion control |
 | `model/` | the real-number model of the two oscillators |
 | `flow/` | the OpenROAD flow settings, constraints and timing script of trevik_ctrl |
-| `benches/` | ngspice decks, their Python post scripts, the model and trim benches, the d_cosim wrapper of the logic and the crossings configuration |
+| `benches/` | ngspice decks, their Python post scripts, the model and trim benches, the d_cosim wrapper of the logic with the benches' host, and the configurations for the crossings and the extracted core |
 | `measure/` | the measurement package used by the post scripts |
 | `layout/` | Magic scripts of the core layout, its seven leaf cells and its capacitor array, the array's LVS netlist and the own rule counts |
 | `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here, `tests/faults/` the planted faults) |
@@ -293,17 +319,20 @@ are in the Trevik datasheet, in `doc/`.
 
 ## Notes
 
-- Every figure above comes from the schematics with estimated wire loads. The drawn capacitor array carries about
-  398 fF of wiring on each of cref and ct, against the 40 fF estimate of the schematic core (Layout).
+- Every figure in the table of rows comes from the schematics with estimated wire loads. The drawn capacitor array
+  carries about 398 fF of wiring on each of cref and ct, against the 40 fF estimate of the schematic core (Layout).
 - The idle circuit reaches its DC operating point by dynamic gmin stepping alone, at every corner in both modes
   (idle_op, design review R14). idd starts from it, and its post script fails the bench if the log shows
   ngspice's transient fallback. supply runs at 37 C, where the point converges only through that fallback at ff
-  (3.0 to 3.6 V) and at tt for 3.0 V, so supply still ramps VDDA from 0 V and releases the oscillators at 100 us.
+  (3.0 to 3.6 V) and at tt for 3.0 V, so supply ramps VDDA from 0 V, as the chip sees it, releases the oscillators
+  at 100 us and times four cycles after the first at each supply (design review R30).
 - The buffer's loop gain is taken from its closed-loop response, T = H/(1 - H), since the follower is closed inside
   the cell.
-- The pulling bench starts each of its four runs from the idle operating point and releases the oscillators at 2 us.
+- The pulling bench starts each of its runs from the idle operating point and releases the oscillators at 2 us.
   Runs of A alone and of B alone give each period from six cycles after the first, C_RH is scaled once to put
-  T_B/T_A at 1.001, and one more run of B alone checks it. The coupled run then lasts 64 cycles of B. The bench fails
-  unless the checked single-oscillator ratio is within 0.02 % of 1.001. On the schematic core, with 10 ohm in each
-  rail, the pulling error is 24.4 ppm at typ, 15.7 ppm at slow_cold and 36.6 ppm at fast_hot (pull-1).
+  T_B/T_A at 1.001, and one more run of B alone checks it. Where that check is more than 50 ppm off, a secant run
+  through the two runs of B alone sets C_RH again and is checked in turn. The coupled run then lasts 64 cycles of B.
+  The bench fails unless the single-oscillator ratio is within 0.02 % of 1.001. Both oscillators return through the
+  drawn rails' largest resistance, 16.3 ohm in VDDA and 17.8 ohm in VSS, shared between them (Layout notes, supply
+  resistance), which overstates the coupling, since inside the core each oscillator has a rail of its own.
 - What is not built yet, and every figure still missed, is listed in `signoff/pending`.
