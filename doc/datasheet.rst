@@ -148,9 +148,9 @@ then clocks 9 or 17 bits out on SDO, and SCLK edges before DTR are ignored. DTR 
      - 11.00 ms
      - 9.98 ms
 
-A 16-bit conversion takes 256 times as long. The conversion times come from the conversion benches of run sim-3
-(transistors and RTL, schematic), the 16-bit ones scaled from them, and the periods from the block runs of the model
-bench in the same run. In the benches the host starts SCLK 5 us after it sees DTR, at 100 kHz.
+A 16-bit conversion takes 256 times as long. The 8-bit conversion times come from the conversion benches of run
+CI-11 (transistors and RTL, schematic), the 16-bit ones are scaled from them, and the periods come from the block runs
+of the model bench in run sim-3. In the benches the host starts SCLK 5 us after it sees DTR, at 100 kHz.
 
 Resolution by mode
 ------------------

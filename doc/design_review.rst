@@ -73,7 +73,8 @@ those named in the README's results.
        run folder by ``doc/cpu.py``: eight runs at once each ran about 1.5 times slower than in sim-3, conv_temp at
        typ passed its 120 minutes, and the ``minutes`` of the conversions, model, bias_kick and leaves were raised
        from those times. CI-8, the first ``.ci/run`` in which every conversion finished under KLU, took 118 minutes
-       and 794 CPU-minutes, with 85 to 96 CPU-minutes a conversion
+       and 794 CPU-minutes, with 85 to 96 CPU-minutes a conversion. CI-11, after the bench lengths were cut, took
+       49.9 minutes and 356 CPU-minutes on a machine about twice as fast
    * - R7
      - The kit draws one area mismatch for each npn13G2 instance whatever its Nx, so a 1:8 pair of two instances
        has a 14 % ratio sigma.
@@ -113,7 +114,8 @@ those named in the README's results.
      - The pulling bench feeds VDDA and VSS through the drawn rails' largest resistance, 16.3 and 17.8 ohm at the
        kit's high sheet and via resistance, shared by both oscillators and the same in the coupled and single runs.
      - pulling, every corner.
-     - ext-2 at every corner on the extracted core: 6.5 to 33.3 ppm; CI-10_R11
+     - ext-2 at every corner on the extracted core: 6.5 to 33.3 ppm; CI-11 on the schematic core: 19.9, 28.3 and
+       37.3 ppm at slow_cold, typ and fast_hot
    * - R12
      - Whole-circuit transients ran first-order steps, 5.6 times the timepoints of Gear-2 on the same slice, and no
        conversion finished.
@@ -152,8 +154,8 @@ those named in the README's results.
      - high
      - Cheaper whole-circuit runs, and a pulling bench that sets C_RH from short single-oscillator runs.
      - README CPU table.
-     - pulling takes 18.0 to 51.0 CPU-minutes a corner (pull-1). The conversions are unchanged, so this stays
-       open with R13
+     - pulling takes 12.4 to 14.2 CPU-minutes a corner and a conversion 42 to 48 (CI-11), 356 CPU-minutes in all,
+       so this stays open (pending ``ci_time``)
    * - R16
      - The period overhead differs between the oscillators by up to 2731 ppm of the ratio.
      - medium
@@ -184,8 +186,8 @@ those named in the README's results.
      - high
      - Budget each run at its measured cost.
      - README CPU table.
-     - Open: each budget rests on CI-6's and CI-8's times with eight runs at once; one ``.ci/run`` takes 118
-       minutes (CI-8), four times the aim (pending ``ci_time``)
+     - Open: each budget rests on measured times with eight runs at once (CI-8, len-1); one ``.ci/run`` took 49.9
+       minutes (CI-11), above the aim (pending ``ci_time``)
    * - R21
      - The CPU table undercounted faults, model block runs and trim corners.
      - medium
@@ -223,7 +225,9 @@ those named in the README's results.
        ``make extracted`` runs the pulling bench on the extracted core at every corner.
      - The README's CPU table of the final ``.ci/run``, with its total and wall time, and the side-by-side runs of
        the present and the shortened supply and model benches.
-     - CI-10_R25
+     - Open (pending ``ci_time`` and ``core_extracted``). CI-11 took 49.9 minutes and 356 CPU-minutes on its
+       8-core machine, the conversions 42 to 48 CPU-minutes each; side by side (len-1) supply fell to 37 to 41 % of
+       its former CPU and the model bench to 53 to 57 %. ext-2 gave pulling 6.5 to 33.3 ppm on the extracted core
    * - R26
      - The raw humidity code carries the MIM corner of C_REF, about twice the 12 to 14 counts of the whole humidity
        range, so a host reading humidity from the raw code is wrong at a process corner.
@@ -232,7 +236,8 @@ those named in the README's results.
        gives the formula, a worked example and the detection threshold in counts in each mode.
      - Own row ``rh_span``, the 8-bit code change from 0 to 100 %RH at every corner (model, at least 10 counts),
        and the datasheet's humidity section.
-     - CI-10_R26
+     - CI-11: 12, 13 and 14 counts at slow_cold, typ and fast_hot; the datasheet's threshold is 2 counts in
+       8-bit mode and 280 in 16-bit mode (noise-1, hum-1)
    * - R27
      - In 8-bit mode one count is about 0.68 C, coarser than the 0.5 C to be resolved, and the datasheet did not say
        which mode resolves it.
@@ -240,7 +245,8 @@ those named in the README's results.
      - The datasheet gives the resolution, noise estimate and conversion time of each mode, and names the 16-bit
        mode for the 0.5 C reading.
      - The datasheet's resolution table, with the noise bench's 16-bit estimate.
-     - CI-10_R27
+     - The datasheet gives 0.68 C a count and 0.075 C rms of noise in 8-bit mode, and 0.0027 C a count and 0.11 C
+       rms in 16-bit mode, at typ (noise-1)
    * - R28
      - The analog part draws 23.5 uA while idle, more than while converting, and an implant idles almost all the
        time.
@@ -255,7 +261,8 @@ those named in the README's results.
      - Keep osc_drive's run gating, and move it off the decision path only in a chain that a whole-circuit slice
        shows to pay. Keep run in the comparator's output stage (R17).
      - The release rows ``release_*`` and ``idle_current`` at every corner where they run.
-     - CI-10_R29
+     - osc_drive keeps its run gating as drawn, so nothing changed here. CI-11: the release rows at 0.85 to 1.57 mV
+       and 0.46 to 0.56 %, ``idle_current`` 23.5 uA
    * - R30
      - supply started from the idle operating point at 37 C would lose its figure, since that point fails gmin and
        source stepping at ff for 3.0 to 3.6 V and at tt for 3.0 V.
@@ -263,7 +270,7 @@ those named in the README's results.
      - supply keeps its power-up from 0 V and its release at 100 us, and times four cycles after the first at each
        supply.
      - supply at every corner (row ``supply_sensitivity``).
-     - CI-10_R30
+     - CI-11: 0.00099, 0.00029 and 0.00065 % at slow_cold, typ and fast_hot, from the power-up at 0 V
    * - R31
      - On the extracted core one scaling of C_RH leaves the single-oscillator ratio about 200 ppm short of 1.001,
        outside the bench's own check.
@@ -279,7 +286,8 @@ those named in the README's results.
      - high
      - trtol stays at 0.03. The CPU is cut in the bench lengths instead.
      - The total CPU and wall time of one ``.ci/run`` in the README.
-     - CI-10_R32
+     - trtol is 0.03 in every deck. CI-11 took 49.9 minutes and 356 CPU-minutes on 8 cores, every conversion
+       ran through
    * - R33
      - After a sleep, osc B's V_L follower charges C_T and the CRH pin together from 0 V, and 70 us of START leaves
        the capacitor about 30 mV short at slow_cold.

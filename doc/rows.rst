@@ -11,93 +11,13 @@
      - Source
      - Run
      - Status
-   * - temp_sensitivity
-     - at least 0.45 %/C
-     - 0.568
-     - 0.573
-     - 0.576
-     - transistors, schematic
-     - CI-8
-     - met
-   * - temp_nonlinearity
-     - at most 0.4 C
-     - 0.155
-     - 0.158
-     - 0.16
-     - transistors, schematic
-     - CI-8
-     - met
-   * - temp_nonlinearity_stretch
-     - at most 0.2 C
-     - 0.155
-     - 0.158
-     - 0.16
-     - transistors, schematic
-     - CI-8
-     - met
-   * - supply_sensitivity
-     - at most 0.1 %
-     - 0.00136
-     - 0.000258
-     - 0.000914
-     - transistors, schematic
-     - CI-8
-     - met
-   * - startup_ptat
-     - at most 200 us
-     - 19.9
-     - 17.9
-     - 16.2
-     - transistors, schematic
-     - CI-8
-     - met
-   * - startup_ref
-     - at most 200 us
-     - 14.3
-     - 13.8
-     - 13.4
-     - transistors, schematic
-     - CI-8
-     - met
-   * - supply_current
-     - at most 40 uA
-     - 
-     - 20.7
-     - 
-     - transistors, schematic
-     - CI-8
-     - met
-   * - buffer_phase_margin
-     - at least 60 deg
-     - 87.7
-     - 87.6
-     - 87.3
-     - transistors, schematic
-     - CI-8
-     - met
-   * - pulling
-     - at most 200 ppm
-     - 16.3
-     - 22.5
-     - 35.5
-     - transistors, schematic
-     - CI-8
-     - met
-   * - pulling_stretch
-     - at most 50 ppm
-     - 16.3
-     - 22.5
-     - 35.5
-     - transistors, schematic
-     - CI-8
-     - met
    * - conversion_temp_typ
      - at most 1 counts
      - 
      - 0
      - 
      - transistors and RTL, schematic
-     - CI-8
+     - CI-11
      - met
    * - conversion_hum_typ
      - at most 1 counts
@@ -105,7 +25,7 @@
      - 0
      - 
      - transistors and RTL, schematic
-     - CI-8
+     - CI-11
      - met
    * - conversion_temp
      - at most 1 counts
@@ -113,7 +33,7 @@
      - 0
      - 0
      - transistors and RTL, schematic
-     - CI-8
+     - CI-11
      - met
    * - conversion_hum
      - at most 1 counts
@@ -121,7 +41,7 @@
      - 0
      - 0
      - transistors and RTL, schematic
-     - CI-8
+     - CI-11
      - met
    * - model_code_temp
      - at most 1 counts
@@ -129,7 +49,7 @@
      - 0
      - 0
      - model, schematic
-     - CI-8
+     - CI-11
      - met
    * - model_code_hum
      - at most 1 counts
@@ -137,23 +57,103 @@
      - 0
      - 0
      - model, schematic
-     - CI-8
+     - CI-11
+     - met
+   * - pulling
+     - at most 200 ppm
+     - 19.9
+     - 28.3
+     - 37.3
+     - transistors, schematic
+     - CI-11
+     - met
+   * - pulling_stretch
+     - at most 50 ppm
+     - 19.9
+     - 28.3
+     - 37.3
+     - transistors, schematic
+     - CI-11
+     - met
+   * - supply_sensitivity
+     - at most 0.1 %
+     - 0.000992
+     - 0.000293
+     - 0.00065
+     - transistors, schematic
+     - CI-11
+     - met
+   * - temp_sensitivity
+     - at least 0.45 %/C
+     - 0.568
+     - 0.573
+     - 0.576
+     - transistors, schematic
+     - CI-11
+     - met
+   * - temp_nonlinearity
+     - at most 0.4 C
+     - 0.155
+     - 0.158
+     - 0.16
+     - transistors, schematic
+     - CI-11
+     - met
+   * - temp_nonlinearity_stretch
+     - at most 0.2 C
+     - 0.155
+     - 0.158
+     - 0.16
+     - transistors, schematic
+     - CI-11
+     - met
+   * - startup_ptat
+     - at most 200 us
+     - 19.9
+     - 17.9
+     - 16.2
+     - transistors, schematic
+     - CI-11
+     - met
+   * - startup_ref
+     - at most 200 us
+     - 14.3
+     - 13.8
+     - 13.4
+     - transistors, schematic
+     - CI-11
+     - met
+   * - supply_current
+     - at most 40 uA
+     - 
+     - 20.7
+     - 
+     - transistors, schematic
+     - CI-11
+     - met
+   * - buffer_phase_margin
+     - at least 60 deg
+     - 87.7
+     - 87.6
+     - 87.3
+     - transistors, schematic
+     - CI-11
      - met
    * - model_ratio_temp
      - at most 0.3 %
-     - 0.00265
-     - 0.000143
-     - 0.000539
+     - 0.00269
+     - 0.00156
+     - 0.000594
      - model, schematic
-     - CI-8
+     - CI-11
      - met
    * - model_ratio_hum
      - at most 0.3 %
-     - 0.0131
-     - 0.000623
-     - 0.0409
+     - 0.0116
+     - 0.000167
+     - 0.0411
      - model, schematic
-     - CI-8
+     - CI-11
      - met
    * - rh_monotonic
      - at most 0 steps
@@ -161,7 +161,7 @@
      - 0
      - 0
      - model, schematic
-     - CI-8
+     - CI-11
      - met
    * - trimmed_error
      - at most 0.5 C, 20 samples
@@ -169,7 +169,7 @@
      - 0.158
      - not run
      - model, schematic
-     - CI-8
+     - CI-11
      - met
    * - ratio_sigma
      - reported, 20 samples
@@ -177,7 +177,7 @@
      - 4.58 %
      - not run
      - model, schematic
-     - CI-8
+     - CI-11
      - reported
    * - logic_bench
      - at most 0 checks
@@ -185,7 +185,7 @@
      - 0
      - 
      - RTL
-     - CI-8
+     - CI-11
      - met
    * - logic_reset
      - at most 0 outputs
@@ -193,7 +193,7 @@
      - 0
      - 
      - RTL
-     - CI-8
+     - CI-11
      - met
    * - flow_violations
      - at most 0 violations
@@ -201,7 +201,7 @@
      - 0
      - 
      - OpenROAD flow
-     - CI-8
+     - CI-11
      - met
    * - flow_setup_slack
      - at least 0 ns
@@ -209,7 +209,7 @@
      - 78.6
      - 
      - OpenROAD flow
-     - CI-8
+     - CI-11
      - met
    * - flow_hold_slack
      - at least 0 ns
@@ -217,7 +217,15 @@
      - 0.179
      - 
      - OpenROAD flow
-     - CI-8
+     - CI-11
+     - met
+   * - rh_span
+     - at least 10 counts
+     - 12
+     - 13
+     - 14
+     - model, schematic
+     - CI-11
      - met
    * - trimmed_error_corner
      - at most 0.5 C
@@ -225,7 +233,7 @@
      - 
      - 0.0484
      - model, schematic
-     - CI-8
+     - CI-11
      - met
    * - idle_op_hold
      - at most 1 mV
@@ -233,7 +241,7 @@
      - 9.6e-07
      - 7.88e-05
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - idle_op_window
      - at least 0.6 V
@@ -241,7 +249,7 @@
      - 0.8
      - 0.7
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - bias_kick_shift
      - at most 50 ppm
@@ -249,7 +257,7 @@
      - 2.38
      - 2.32
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - release_precharge_temp
      - at most 5 mV
@@ -257,7 +265,7 @@
      - 1.18
      - 1.57
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - release_precharge_hum
      - at most 5 mV
@@ -265,7 +273,7 @@
      - 1.18
      - 1.57
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - release_first_half_temp
      - at most 1 %
@@ -273,7 +281,7 @@
      - 0.504
      - 0.562
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - release_first_half_hum
      - at most 1 %
@@ -281,7 +289,7 @@
      - 0.505
      - 0.544
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - release_abort_precharge
      - at most 5 mV
@@ -289,7 +297,7 @@
      - 
      - 
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - release_abort_first_half
      - at most 1 %
@@ -297,7 +305,7 @@
      - 
      - 
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - gen_mismatch_ratio37
      - reported, 20 samples
@@ -305,7 +313,7 @@
      - 4.59 %
      - not run
      - transistors, schematic
-     - CI-8
+     - CI-11
      - reported
    * - gen_mismatch_ptat_gain
      - sigma/mean at most 2 %, 20 samples
@@ -313,7 +321,7 @@
      - 1.42 %
      - not run
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - idle_current
      - at most 25 uA
@@ -321,7 +329,7 @@
      - 23.5
      - 
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - level_shift_delay
      - at most 20 ns
@@ -329,7 +337,7 @@
      - 3.74
      - 3.19
      - transistors, schematic
-     - CI-8
+     - CI-11
      - met
    * - layout_tie_distance
      - at most 0 areas
@@ -337,7 +345,7 @@
      - 0
      - 
      - drawn core
-     - CI-8
+     - CI-11
      - met
    * - layout_wide_space
      - at most 0 spaces
@@ -345,7 +353,7 @@
      - 0
      - 
      - drawn core
-     - CI-8
+     - CI-11
      - met
    * - layout_well_space
      - at most 0 pairs
@@ -353,7 +361,7 @@
      - 0
      - 
      - drawn core
-     - CI-8
+     - CI-11
      - met
    * - leaf_drc
      - at most 0 errors
@@ -361,7 +369,7 @@
      - 0
      - 
      - drawn leaves
-     - CI-8
+     - CI-11
      - met
    * - leaf_lvs
      - at most 0 leaves
@@ -369,7 +377,7 @@
      - 0
      - 
      - drawn leaves
-     - CI-8
+     - CI-11
      - met
    * - leaf_rules
      - at most 0 violations
@@ -377,5 +385,5 @@
      - 0
      - 
      - drawn leaves
-     - CI-8
+     - CI-11
      - met

@@ -38,52 +38,53 @@ the resolution of each mode, the humidity baseline, the trim and the noise estim
 <!-- rows: written by doc/rows.py -->
 | Row | Limit | slow_cold | typ | fast_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| temp_sensitivity | at least 0.45 %/C | 0.568 | 0.573 | 0.576 | transistors, schematic | CI-8 | met |
-| temp_nonlinearity | at most 0.4 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-8 | met |
-| temp_nonlinearity_stretch | at most 0.2 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-8 | met |
-| supply_sensitivity | at most 0.1 % | 0.00136 | 0.000258 | 0.000914 | transistors, schematic | CI-8 | met |
-| startup_ptat | at most 200 us | 19.9 | 17.9 | 16.2 | transistors, schematic | CI-8 | met |
-| startup_ref | at most 200 us | 14.3 | 13.8 | 13.4 | transistors, schematic | CI-8 | met |
-| supply_current | at most 40 uA |  | 20.7 |  | transistors, schematic | CI-8 | met |
-| buffer_phase_margin | at least 60 deg | 87.7 | 87.6 | 87.3 | transistors, schematic | CI-8 | met |
-| pulling | at most 200 ppm | 16.3 | 22.5 | 35.5 | transistors, schematic | CI-8 | met |
-| pulling_stretch | at most 50 ppm | 16.3 | 22.5 | 35.5 | transistors, schematic | CI-8 | met |
-| conversion_temp_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-8 | met |
-| conversion_hum_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-8 | met |
-| conversion_temp | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-8 | met |
-| conversion_hum | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-8 | met |
-| model_code_temp | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-8 | met |
-| model_code_hum | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-8 | met |
-| model_ratio_temp | at most 0.3 % | 0.00265 | 0.000143 | 0.000539 | model, schematic | CI-8 | met |
-| model_ratio_hum | at most 0.3 % | 0.0131 | 0.000623 | 0.0409 | model, schematic | CI-8 | met |
-| rh_monotonic | at most 0 steps | 0 | 0 | 0 | model, schematic | CI-8 | met |
-| trimmed_error | at most 0.5 C, 20 samples | not run | 0.158 | not run | model, schematic | CI-8 | met |
-| ratio_sigma | reported, 20 samples | not run | 4.58 % | not run | model, schematic | CI-8 | reported |
-| logic_bench | at most 0 checks |  | 0 |  | RTL | CI-8 | met |
-| logic_reset | at most 0 outputs |  | 0 |  | RTL | CI-8 | met |
-| flow_violations | at most 0 violations |  | 0 |  | OpenROAD flow | CI-8 | met |
-| flow_setup_slack | at least 0 ns |  | 78.6 |  | OpenROAD flow | CI-8 | met |
-| flow_hold_slack | at least 0 ns |  | 0.179 |  | OpenROAD flow | CI-8 | met |
-| trimmed_error_corner | at most 0.5 C | 0.0782 |  | 0.0484 | model, schematic | CI-8 | met |
-| idle_op_hold | at most 1 mV | 1.73e-07 | 9.6e-07 | 7.88e-05 | transistors, schematic | CI-8 | met |
-| idle_op_window | at least 0.6 V | 0.908 | 0.8 | 0.7 | transistors, schematic | CI-8 | met |
-| bias_kick_shift | at most 50 ppm | 2.26 | 2.38 | 2.32 | transistors, schematic | CI-8 | met |
-| release_precharge_temp | at most 5 mV | 0.848 | 1.18 | 1.57 | transistors, schematic | CI-8 | met |
-| release_precharge_hum | at most 5 mV | 0.849 | 1.18 | 1.57 | transistors, schematic | CI-8 | met |
-| release_first_half_temp | at most 1 % | 0.463 | 0.504 | 0.562 | transistors, schematic | CI-8 | met |
-| release_first_half_hum | at most 1 % | 0.492 | 0.505 | 0.544 | transistors, schematic | CI-8 | met |
-| release_abort_precharge | at most 5 mV | 0.85 |  |  | transistors, schematic | CI-8 | met |
-| release_abort_first_half | at most 1 % | 0.472 |  |  | transistors, schematic | CI-8 | met |
-| gen_mismatch_ratio37 | reported, 20 samples | not run | 4.59 % | not run | transistors, schematic | CI-8 | reported |
-| gen_mismatch_ptat_gain | sigma/mean at most 2 %, 20 samples | not run | 1.42 % | not run | transistors, schematic | CI-8 | met |
-| idle_current | at most 25 uA |  | 23.5 |  | transistors, schematic | CI-8 | met |
-| level_shift_delay | at most 20 ns | 4.8 | 3.74 | 3.19 | transistors, schematic | CI-8 | met |
-| layout_tie_distance | at most 0 areas |  | 0 |  | drawn core | CI-8 | met |
-| layout_wide_space | at most 0 spaces |  | 0 |  | drawn core | CI-8 | met |
-| layout_well_space | at most 0 pairs |  | 0 |  | drawn core | CI-8 | met |
-| leaf_drc | at most 0 errors |  | 0 |  | drawn leaves | CI-8 | met |
-| leaf_lvs | at most 0 leaves |  | 0 |  | drawn leaves | CI-8 | met |
-| leaf_rules | at most 0 violations |  | 0 |  | drawn leaves | CI-8 | met |
+| conversion_temp_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-11 | met |
+| conversion_hum_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-11 | met |
+| conversion_temp | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-11 | met |
+| conversion_hum | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-11 | met |
+| model_code_temp | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-11 | met |
+| model_code_hum | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-11 | met |
+| pulling | at most 200 ppm | 19.9 | 28.3 | 37.3 | transistors, schematic | CI-11 | met |
+| pulling_stretch | at most 50 ppm | 19.9 | 28.3 | 37.3 | transistors, schematic | CI-11 | met |
+| supply_sensitivity | at most 0.1 % | 0.000992 | 0.000293 | 0.00065 | transistors, schematic | CI-11 | met |
+| temp_sensitivity | at least 0.45 %/C | 0.568 | 0.573 | 0.576 | transistors, schematic | CI-11 | met |
+| temp_nonlinearity | at most 0.4 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-11 | met |
+| temp_nonlinearity_stretch | at most 0.2 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-11 | met |
+| startup_ptat | at most 200 us | 19.9 | 17.9 | 16.2 | transistors, schematic | CI-11 | met |
+| startup_ref | at most 200 us | 14.3 | 13.8 | 13.4 | transistors, schematic | CI-11 | met |
+| supply_current | at most 40 uA |  | 20.7 |  | transistors, schematic | CI-11 | met |
+| buffer_phase_margin | at least 60 deg | 87.7 | 87.6 | 87.3 | transistors, schematic | CI-11 | met |
+| model_ratio_temp | at most 0.3 % | 0.00269 | 0.00156 | 0.000594 | model, schematic | CI-11 | met |
+| model_ratio_hum | at most 0.3 % | 0.0116 | 0.000167 | 0.0411 | model, schematic | CI-11 | met |
+| rh_monotonic | at most 0 steps | 0 | 0 | 0 | model, schematic | CI-11 | met |
+| trimmed_error | at most 0.5 C, 20 samples | not run | 0.158 | not run | model, schematic | CI-11 | met |
+| ratio_sigma | reported, 20 samples | not run | 4.58 % | not run | model, schematic | CI-11 | reported |
+| logic_bench | at most 0 checks |  | 0 |  | RTL | CI-11 | met |
+| logic_reset | at most 0 outputs |  | 0 |  | RTL | CI-11 | met |
+| flow_violations | at most 0 violations |  | 0 |  | OpenROAD flow | CI-11 | met |
+| flow_setup_slack | at least 0 ns |  | 78.6 |  | OpenROAD flow | CI-11 | met |
+| flow_hold_slack | at least 0 ns |  | 0.179 |  | OpenROAD flow | CI-11 | met |
+| rh_span | at least 10 counts | 12 | 13 | 14 | model, schematic | CI-11 | met |
+| trimmed_error_corner | at most 0.5 C | 0.0782 |  | 0.0484 | model, schematic | CI-11 | met |
+| idle_op_hold | at most 1 mV | 1.73e-07 | 9.6e-07 | 7.88e-05 | transistors, schematic | CI-11 | met |
+| idle_op_window | at least 0.6 V | 0.908 | 0.8 | 0.7 | transistors, schematic | CI-11 | met |
+| bias_kick_shift | at most 50 ppm | 2.26 | 2.38 | 2.32 | transistors, schematic | CI-11 | met |
+| release_precharge_temp | at most 5 mV | 0.848 | 1.18 | 1.57 | transistors, schematic | CI-11 | met |
+| release_precharge_hum | at most 5 mV | 0.849 | 1.18 | 1.57 | transistors, schematic | CI-11 | met |
+| release_first_half_temp | at most 1 % | 0.463 | 0.504 | 0.562 | transistors, schematic | CI-11 | met |
+| release_first_half_hum | at most 1 % | 0.492 | 0.505 | 0.544 | transistors, schematic | CI-11 | met |
+| release_abort_precharge | at most 5 mV | 0.85 |  |  | transistors, schematic | CI-11 | met |
+| release_abort_first_half | at most 1 % | 0.472 |  |  | transistors, schematic | CI-11 | met |
+| gen_mismatch_ratio37 | reported, 20 samples | not run | 4.59 % | not run | transistors, schematic | CI-11 | reported |
+| gen_mismatch_ptat_gain | sigma/mean at most 2 %, 20 samples | not run | 1.42 % | not run | transistors, schematic | CI-11 | met |
+| idle_current | at most 25 uA |  | 23.5 |  | transistors, schematic | CI-11 | met |
+| level_shift_delay | at most 20 ns | 4.8 | 3.74 | 3.19 | transistors, schematic | CI-11 | met |
+| layout_tie_distance | at most 0 areas |  | 0 |  | drawn core | CI-11 | met |
+| layout_wide_space | at most 0 spaces |  | 0 |  | drawn core | CI-11 | met |
+| layout_well_space | at most 0 pairs |  | 0 |  | drawn core | CI-11 | met |
+| leaf_drc | at most 0 errors |  | 0 |  | drawn leaves | CI-11 | met |
+| leaf_lvs | at most 0 leaves |  | 0 |  | drawn leaves | CI-11 | met |
+| leaf_rules | at most 0 violations |  | 0 |  | drawn leaves | CI-11 | met |
 <!-- end of rows -->
 
 On the capacitance-only extraction of the drawn core, `make extracted` runs the pulling bench at every corner, with
@@ -100,7 +101,15 @@ are schematics.
 
 The runs:
 
-- CI-10: CI10_SUMMARY
+- CI-11: the clean-clone `.ci/run` of commit 62b7e8d, beside an unchanged copy of the shared folder, with an
+  empty HOME. It took 49.9 minutes on 8 cores. pytest passed (92 tests), and `signoff/trevik_core.toml` and
+  `signoff/trevik.toml` both gave SIGNOFF PASS, the latter with 43 of 43 spec items and all four faults. The table is
+  written from CI-11's `values.csv` by `doc/rows.py`; the trim's 20 samples ran at typ alone, as signoff runs a row
+  with samples.
+- CI-10: the clean-clone `.ci/run` of commit 1628193, whose readout host sat in the logic's Icarus wrapper with
+  Verilog delays. It took 53 minutes. Three conversions (conv_temp and conv_hum at typ, conv_hum at fast_hot)
+  stopped on Icarus's time reversal near DTR, so their rows had no value and the verdict was SIGNOFF FAIL; every
+  other row was met (Design failures, readout host with delays in Icarus).
 - len-1: the supply and model benches of commit 01baedf (sixteen cycles) and of commit 12cc990 (four cycles after
   the first) through `signoff sim`, each corner's pair started together on one machine, with 5 to 10 processes on
   it. The CPU time section has the figures.
@@ -119,11 +128,11 @@ The runs:
   which nothing failed.
 - sim-3: `signoff sim signoff/trevik.toml BENCH` of every bench at the corners of its rows, on the circuits of CI-8
   (ptat_gen with its 22.6/10 um mirror pair), with the sign-off solver options of the time (Sparse 1.3,
-  before `klu`). Its figures were the table's until CI-8; the CPU times below come from it.
+  before `klu`). Its figures were the table's until CI-8.
 - CI-4: the clean-clone `.ci/run` of commit c5a9d5f, beside the locked limits. Every figure it made equals
   sim-3's, and it ran the trim's samples at typ alone.
-- CI-2: the clean-clone `.ci/run` of commit e5b5dc6, an earlier circuit, whose conversion logs gave the timepoint
-  counts quoted under CPU time.
+- CI-2: the clean-clone `.ci/run` of commit e5b5dc6, an earlier circuit, the first in which all six conversions ran
+  through (Design failures, whole circuit).
 - pull-1: `signoff sim signoff/trevik.toml pulling` at each corner on the bench of commit 37b0109 (run folders
   pulling/typ2, pulling/slow_cold2 and pulling/fast_hot1), with the sign-off solver options.
 - ext-1: `signoff sim signoff/trevik.toml BENCH --corner CORNER`, one bench at one corner a run, on commit 4de8bc2,
@@ -173,69 +182,59 @@ cause, the diagnosis and every solver trial.
 
 ### CPU time
 
-Each run is one single-thread ngspice process. The first table gives each process's CPU time, or ngspice's own count
-of its elapsed time, measured in sim-3 with up to eight runs at once on 8 cores, and mostly fewer. CI runs eight at
-once throughout, so each run there takes longer, as the second table shows.
-
-| Bench | Runs in CI | CPU time of one run (sim-3) | CI budget (`minutes`) |
-|---|---|---|---|
-| conv_temp, conv_hum | 6 | 64 and 66 min at typ, 81 and 88 min at slow_cold, 69 and 63 min at fast_hot (temperature mode first), and 2.5 to 5.5 min of block runs in the post for the model's code | 180 |
-| model | 3 | 10.6 min at typ, 16.8 min at slow_cold, 11.3 min at fast_hot (two 16-cycle transistor runs of 4 to 6 min each, 34,000 to 38,000 timepoints) | 60 |
-| supply | 3 | 11.5 to 14.0 min (two 1.14 ms runs) | 60 |
-| idd | 1 | 4.0 min (two 0.44 ms runs from the idle operating point, scratch run) | 30 |
-| abort | 1 (slow_cold) | 2.8 min | 10 |
-| bias_kick | 3 | 1.6 min at typ, 2.5 min at slow_cold, 1.7 min at fast_hot (two 160 us runs, scratch runs) | 15 |
-| pulling | 3 | 19.0 min at typ, 51.0 min at slow_cold, 18.0 min at fast_hot (pull-1). Each single-oscillator run takes 0.9 to 3.4 min and 10,800 to 16,600 timepoints, the coupled run 14.4 to 41.8 min and 158,000 to 180,000 timepoints | 75 |
-| trim | 20 samples | 20 to 30 s a sample | 5 |
-| trim_corner | 2 | about 20 s | 5 |
-| gen_temp, startup, buf_stb, levels, noise, idle_op | 3 each | 1 to 10 s | 5 to 10 |
-| gen_mismatch | 20 samples | 0.7 to 1.3 s | 5 |
-| logic | 1 | 16 to 22 s | 3 |
-| flow | 1 | 2.8 CPU-minutes on 2 cores | 15 |
-| rules | 1 | under 2 s with the array's Magic run | 2 |
-| fault startup_kick_source | 3 | about 10 s | |
-| fault ptat_mirror_area | 20 samples | 20 to 30 s a sample | |
-| faults logic_gray_swap, cap_array_channel | 1 each | under 30 s | |
-
-CPU and wall time of each run of CI-8, under `klu`, read from its run folder by `python3 doc/cpu.py
-build/signoff/trevik` (the logic bench, the flow, the rules and the leaves print no CPU time; the faults, 218 s of
-wall time in all, are not counted):
+Each run is one single-thread ngspice process, and CI runs eight at once. CPU and wall time of each run of CI-11,
+read from its run folder by `python3 doc/cpu.py build/signoff/trevik` (the logic bench, the flow, the rules and the
+leaves print no CPU time; the faults, 148 s of wall time in all, are not counted; the noise bench is not run by
+`signoff run`, since no row uses it):
 
 | Bench | Runs | CPU minutes of each run | Wall minutes, longest run |
 |---|---|---|---|
-| conv_temp | 3 | fast_hot 96.1, slow_cold 85.4, typ 94.4 | 92.7 |
-| conv_hum | 3 | fast_hot 86.7, slow_cold 91.7, typ 93.6 | 91.6 |
-| pulling | 3 | fast_hot 29.0, slow_cold 32.2, typ 31.4 | 32.2 |
-| supply | 3 | fast_hot_temp_37 22.6, slow_cold_temp_37 17.0, typ_temp_37 18.3 | 22.6 |
-| model | 3 | fast_hot 18.9, slow_cold 20.0, typ 16.7 | 20.1 |
-| idd | 1 | typ 7.2 | 7.2 |
-| flow | 1 | not printed by the run | 3.1 |
-| bias_kick | 3 | fast_hot 2.7, slow_cold 2.4, typ 2.8 | 2.8 |
-| abort | 1 | slow_cold 2.7 | 2.7 |
-| leaves | 1 | not printed by the run | 2.4 |
-| trim | 20 | 0.4 to 0.5 each | 0.5 |
-| trim_corner | 2 | fast_hot 0.4, slow_cold 0.4 | 0.5 |
-| logic | 1 | not printed by the run | 0.5 |
-| startup | 3 | fast_hot 0.1, slow_cold 0.2, typ 0.1 | 0.2 |
-| idle_op | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.1 | 0.1 |
-| gen_temp | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.1 | 0.1 |
+| conv_temp | 3 | fast_hot 48.2, slow_cold 41.7, typ 43.9 | 46.2 |
+| conv_hum | 3 | fast_hot 44.3, slow_cold 46.5, typ 44.5 | 44.3 |
+| pulling | 3 | fast_hot 12.4, slow_cold 14.2, typ 13.6 | 14.2 |
+| model | 3 | fast_hot 4.8, slow_cold 5.4, typ 4.1 | 5.5 |
+| supply | 3 | fast_hot_temp_37 3.9, slow_cold_temp_37 2.7, typ_temp_37 2.9 | 3.9 |
+| idd | 1 | typ 3.1 | 3.1 |
+| bias_kick | 3 | fast_hot 1.8, slow_cold 1.4, typ 1.2 | 1.8 |
+| flow | 1 | not printed by the run | 1.6 |
+| abort | 1 | slow_cold 1.4 | 1.4 |
+| leaves | 1 | not printed by the run | 1.3 |
+| trim | 20 | 0.2 to 0.2 each | 0.3 |
+| trim_corner | 2 | fast_hot 0.2, slow_cold 0.2 | 0.3 |
+| logic | 1 | not printed by the run | 0.3 |
+| startup | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.1 | 0.1 |
+| idle_op | 3 | fast_hot 0.0, slow_cold 0.1, typ 0.1 | 0.1 |
+| gen_temp | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 | levels | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
-| buf_stb | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 | gen_mismatch | 20 | 0.0 to 0.0 each | 0.0 |
 | rules | 1 | not printed by the run | 0.0 |
+| buf_stb | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 
-total: 783.3 CPU-minutes printed by 77 runs
+total: 347.9 CPU-minutes printed by 77 runs
 
-The whole of CI-8 took 118 minutes and 794 CPU-minutes on 8 cores, four times the 30-minute aim. Its runs started in
-the order of the rows: supply, idd, pulling and conv_temp at typ first, then conv_hum at typ when idd ended (7
-minutes in), three conversions when supply ended (18 to 25 minutes), and conv_hum at fast_hot only when pulling
-ended, 31 minutes in; that one ended last, about 117 minutes in. The conversions took 85 to 96 CPU-minutes each,
-against 63 to 88 in sim-3, with fewer runs on the machine. The aim was half the timepoints of each comparator
-decision; about 500 accepted timepoints a decision on one oscillator (osc-1) set the cost, and neither a three times
-looser trtol (15 % of the CPU, rob-1), nor switching off the comparator that has decided (no CPU saved), nor a drive
-without its run gating (13 % of the timepoints) comes near half (Design failures, half a decision's timepoints out of
-reach). CI-7, before the save-list mend, gave pulling 28.7 to 33.5 CPU-minutes, as CI-8 did, where CI-6 had given
-39.5 to 45.2; what else ran on the machine during CI-6 was not recorded, so that difference has no known cause.
+The whole of CI-11 took 49.9 minutes and 356 CPU-minutes on 8 cores, timed by `/usr/bin/time` around `.ci/run`,
+against the aim of 30 minutes. The build, pytest and the core's configuration take the first 1.2 minutes. The six
+conversions then start first, as the first rows of the locked limits, and end 40 to 47 minutes in, conv_temp at
+fast_hot last. Every other bench runs on the two remaining workers and ends by 42 minutes, and the four planted
+faults take the last 2.5 minutes. BASE1_SENTENCE
+
+CI-8's 118 minutes and 794 CPU-minutes came from another machine, which ran the same `.ci/run` at about half this
+machine's speed, so those figures are not compared with CI-11's. The savings of the shortened benches were measured
+side by side instead (len-1), each corner's pair started together on one machine:
+
+| Bench | Corner | Sixteen cycles, commit 01baedf | Four cycles after the first, commit 12cc990 | Share |
+|---|---|---|---|---|
+| supply | typ | 8.1 CPU-min | 3.0 CPU-min | 37 % |
+| supply | slow_cold | 7.5 CPU-min | 2.9 CPU-min | 39 % |
+| supply | fast_hot | 10.0 CPU-min | 4.1 CPU-min | 41 % |
+| model | typ | 8.6 CPU-min | 4.6 CPU-min | 53 % |
+| model | slow_cold | 10.4 CPU-min | 6.0 CPU-min | 57 % |
+| model | fast_hot | 10.6 CPU-min | 5.8 CPU-min | 55 % |
+
+supply is below half of its former CPU at every corner. The model bench is not: its block runs, which feed the
+model and are the same in the conversions' posts, stay at 2.0 to 2.9 CPU-minutes a corner (Design failures, model
+bench above half of its former CPU). The conversions now end 0.1 ms after DTR rather than at 14.1 ms; their saving
+was not measured side by side, so none is claimed.
 
 ## Layout
 
@@ -244,8 +243,8 @@ dummies above, and the two oscillators' leaf cells below, A left of the centre l
 821.1 x 350.2 um. `signoff run signoff/trevik_core.toml` checks it with the kit's DRC deck, netgen LVS against the
 schematic core and a capacitance-only extraction, and simulates the idle operating point on the extracted core. The
 benches of `signoff/trevik.toml` still simulate the schematic core, and `make extracted` runs the pulling bench on
-the extracted core through `benches/extracted.toml`, which CI does not run. The layout notes in `doc/` give the checks and
-the supply resistance. The picture is made by `make core-png`.
+the extracted core through `benches/extracted.toml`, which CI does not run. The layout notes in `doc/` give the
+checks and the supply resistance. The picture is made by `make core-png`.
 
 ![trevik_core layout](doc/trevik_core.png)
 
@@ -305,7 +304,7 @@ rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 | `rtl/` | trevik_ctrl, the conversion control |
 | `model/` | the real-number model of the two oscillators |
 | `flow/` | the OpenROAD flow settings, constraints and timing script of trevik_ctrl |
-| `benches/` | ngspice decks, their Python post scripts, the model and trim benches, the d_cosim wrapper of the logic with the benches' host, and the configurations for the crossings and the extracted core |
+| `benches/` | ngspice decks, their Python post scripts, the model and trim benches, the d_cosim wrapper of the logic, and the configurations for the crossings and the extracted core |
 | `measure/` | the measurement package used by the post scripts |
 | `layout/` | Magic scripts of the core layout, its seven leaf cells and its capacitor array, the array's LVS netlist and the own rule counts |
 | `tests/` | pytest tests of the measurement package (`tests/cases/` holds inputs written here, `tests/faults/` the planted faults) |
