@@ -218,9 +218,9 @@ conversions then start first, as the first rows of the locked limits, and end 40
 fast_hot last. Every other bench runs on the two remaining workers and ends by 42 minutes, and the four planted
 faults take the last 2.5 minutes. BASE1_SENTENCE
 
-CI-8's 118 minutes and 794 CPU-minutes came from another machine, which ran the same `.ci/run` at about half this
-machine's speed, so those figures are not compared with CI-11's. The savings of the shortened benches were measured
-side by side instead (len-1), each corner's pair started together on one machine:
+CI-8's 118 minutes and 794 CPU-minutes came from another machine, so those figures are not compared with CI-11's.
+The savings of the shortened benches were measured side by side instead (len-1), each corner's pair started together
+on one machine:
 
 | Bench | Corner | Sixteen cycles, commit 01baedf | Four cycles after the first, commit 12cc990 | Share |
 |---|---|---|---|---|
