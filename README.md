@@ -216,7 +216,7 @@ The whole of CI-11 took 49.9 minutes and 356 CPU-minutes on 8 cores, timed by `/
 against the aim of 30 minutes. The build, pytest and the core's configuration take the first 1.2 minutes. The six
 conversions then start first, as the first rows of the locked limits, and end 40 to 47 minutes in, conv_temp at
 fast_hot last. Every other bench runs on the two remaining workers and ends by 42 minutes, and the four planted
-faults take the last 2.5 minutes. BASE1_SENTENCE
+faults take the last 2.5 minutes.
 
 CI-8's 118 minutes and 794 CPU-minutes came from another machine, so those figures are not compared with CI-11's.
 The savings of the shortened benches were measured side by side instead (len-1), each corner's pair started together
