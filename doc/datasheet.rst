@@ -170,8 +170,8 @@ uses the 16-bit mode.
      - 9 bits
      - 17 bits
    * - Temperature, counts per C at 37 C
-     - 1.46
-     - 374
+     - 1.47
+     - 376
    * - Temperature, one count
      - 0.68 C
      - 0.0027 C
@@ -188,8 +188,10 @@ uses the 16-bit mode.
      - 9.0 to 13.2 ms
      - 2.3 to 3.4 s
 
-The noise figures are the estimate of the Noise section (noise bench, noise-1). The counts per %RH come from the
-model's humidity ratio at typ, 1.00097 at 50 %RH for 26.65 pF at the pin (model bench, hum-1), and the sensor slope.
+The counts per C are the nominal code at 37 C, 256 or 65578, times the 0.573 %/C of the nominal curve (gen_temp at
+typ, CI-11). The noise figures are the estimate of the Noise section (noise bench, noise-1). The counts per %RH come
+from the model's humidity ratio at typ, 1.00097 at 50 %RH for 26.65 pF at the pin (model bench, hum-1), and the
+sensor slope.
 
 Results
 -------
