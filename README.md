@@ -313,8 +313,8 @@ rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 
 ## Ports and timing
 
-The ports, operating conditions, conversion timing, the one-point trim with a worked example and the noise estimate
-are in the Trevik datasheet, in `doc/`.
+The ports, operating conditions, conversion timing, the resolution of each mode, humidity against a sealed
+baseline, the one-point trim with a worked example and the noise estimate are in the Trevik datasheet, in `doc/`.
 
 ## Notes
 
