@@ -106,6 +106,9 @@ The runs:
   `signoff/trevik.toml` both gave SIGNOFF PASS, the latter with 43 of 43 spec items and all four faults. The table is
   written from CI-11's `values.csv` by `doc/rows.py`; the trim's 20 samples ran at typ alone, as signoff runs a row
   with samples.
+- base-1: the clean-clone `.ci/run` of commit 01baedf, the benches of CI-8, on the machine of CI-11 and alone on it,
+  started after CI-11 ended and without the shared folder beside it, so its lock check did not apply. It took 61.5
+  minutes and 402 CPU-minutes, with pytest passed (90 tests) and SIGNOFF PASS for both configurations.
 - CI-10: the clean-clone `.ci/run` of commit 1628193, whose readout host sat in the logic's Icarus wrapper with
   Verilog delays. It took 53 minutes. Three conversions (conv_temp and conv_hum at typ, conv_hum at fast_hot)
   stopped on Icarus's time reversal near DTR, so their rows had no value and the verdict was SIGNOFF FAIL; every
@@ -219,8 +222,12 @@ fast_hot last. Every other bench runs on the two remaining workers and ends by 4
 faults take the last 2.5 minutes.
 
 CI-8's 118 minutes and 794 CPU-minutes came from another machine, so those figures are not compared with CI-11's.
-The savings of the shortened benches were measured side by side instead (len-1), each corner's pair started together
-on one machine:
+base-1, the clean-clone `.ci/run` of commit 01baedf, whose benches are those of CI-8, ran on this machine alone right
+after CI-11 and took 61.5 minutes and 402 CPU-minutes, so the machine of CI-8 was 1.9 times slower on the same run.
+At that ratio CI-11 would take about 96 minutes there; that figure is scaled, not run. From base-1 to CI-11, one run
+after the other on this machine with eight runs at once in both, the conversions took 4 to 7 % less CPU, supply 38
+to 40 % of its CPU and the model bench 50 to 56 %. The savings of the shortened benches were also measured side by
+side (len-1), each corner's pair started together on one machine:
 
 | Bench | Corner | Sixteen cycles, commit 01baedf | Four cycles after the first, commit 12cc990 | Share |
 |---|---|---|---|---|
@@ -233,8 +240,8 @@ on one machine:
 
 supply is below half of its former CPU at every corner. The model bench is not: its block runs, which feed the
 model and are the same in the conversions' posts, stay at 2.0 to 2.9 CPU-minutes a corner (Design failures, model
-bench above half of its former CPU). The conversions now end 0.1 ms after DTR rather than at 14.1 ms; their saving
-was not measured side by side, so none is claimed.
+bench above half of its former CPU). The conversions now end 0.1 ms after DTR rather than at 14.1 ms, which saved 4
+to 7 % of their CPU (base-1 against CI-11); their saving was not measured side by side.
 
 ## Layout
 
