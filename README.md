@@ -116,8 +116,8 @@ The runs:
 - len-1: the supply and model benches of commit 01baedf (sixteen cycles) and of commit 12cc990 (four cycles after
   the first) through `signoff sim`, each corner's pair started together on one machine, with 5 to 10 processes on
   it. The CPU time section has the figures.
-- ext-2: `make extracted` on commit 1628193, the pulling bench at every corner on the capacitance-only extraction of
-  the drawn core. A first attempt with the whole circuit's solver options stopped at the operating point at typ
+- ext-2: `make extracted` on the pulling bench of commit 12cc990 with the `benches/extracted.toml` of commit
+  1628193, at every corner on the capacitance-only extraction of the drawn core. A first attempt with the whole circuit's solver options stopped at the operating point at typ
   (Design failures, operating point of the pulling bench).
 - hum-1: `signoff sim signoff/trevik.toml model --at temp=30,45` at every corner on commit 12cc990, for the
   humidity code's drift over 30 to 45 C.
