@@ -225,8 +225,9 @@ those named in the README's results.
        ``make extracted`` runs the pulling bench on the extracted core at every corner.
      - The README's CPU table of the final ``.ci/run``, with its total and wall time, and the side-by-side runs of
        the present and the shortened supply and model benches.
-     - Open (pending ``ci_time`` and ``core_extracted``). CI-11 took 49.9 minutes and 356 CPU-minutes on its
-       8-core machine, the conversions 42 to 48 CPU-minutes each; side by side (len-1) supply fell to 37 to 41 % of
+     - Open (pending ``ci_time`` and ``core_extracted``). CI-11 and CI-12 took 49.9 and 53.5 minutes on their 8-core
+       machine, about 96 to 103 minutes scaled to the machine of CI-8 (base-1), the conversions 42 to 52 CPU-minutes
+       each; side by side (len-1) supply fell to 37 to 41 % of
        its former CPU and the model bench to 53 to 57 %. ext-2 gave pulling 6.5 to 33.3 ppm on the extracted core
    * - R26
      - The raw humidity code carries the MIM corner of C_REF, about twice the 12 to 14 counts of the whole humidity
