@@ -109,7 +109,7 @@ The runs:
 - CI-12: the same clean-clone `.ci/run` on commit 3e6d5a0, whose circuits, benches and configuration are those of
   CI-11 and of main, started once base-1 had ended. rc 0, 53.5 minutes and 383 CPU-minutes, pytest passed (92
   tests), SIGNOFF PASS for both configurations, and every value in its `values.csv` equal to CI-11's. Its
-  conversions took 45.0 to 51.6 CPU-minutes, about 7 % more than in CI-11 on the same machine.
+  conversions took 45.0 to 51.6 CPU-minutes, 7 to 10 % more than in CI-11 on the same machine.
 - base-1: the clean-clone `.ci/run` of commit 01baedf, the benches of CI-8, on the machine of CI-11 and alone on it,
   started after CI-11 ended and without the shared folder beside it, so its lock check did not apply. It took 61.5
   minutes and 402 CPU-minutes, with pytest passed (90 tests) and SIGNOFF PASS for both configurations.
@@ -229,7 +229,7 @@ CI-8's 118 minutes and 794 CPU-minutes came from another machine, so those figur
 base-1, the clean-clone `.ci/run` of commit 01baedf, whose benches are those of CI-8, ran on this machine alone right
 after CI-11 and took 61.5 minutes and 402 CPU-minutes, so the machine of CI-8 was 1.9 times slower on the same run.
 At that ratio CI-11 and CI-12 would take about 96 and 103 minutes there; those figures are scaled, not run, and the
-two runs on this machine differ by 7 %. From base-1 to CI-11, one run
+two runs on this machine differ by 7 % in wall time. From base-1 to CI-11, one run
 after the other on this machine with eight runs at once in both, the conversions took 4 to 7 % less CPU, supply 38
 to 40 % of its CPU and the model bench 50 to 56 %. The savings of the shortened benches were also measured side by
 side (len-1), each corner's pair started together on one machine:
