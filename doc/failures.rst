@@ -293,7 +293,7 @@ Model bench above half of its former CPU
    oscillator is the slower one (slow_cold in temperature mode) and only 10 to 41 ns before it at typ, so each run
    would still have to be long enough for the later case. The block runs are unchanged, since the conversions' model
    codes are made from the same runs, and the model bench stays above half. It costs 4.6 to 6.0 CPU-minutes against
-   85 to 96 for a conversion, so the CI time does not rest on it.
+   42 to 52 for a conversion on the same machine (CI-11, CI-12), so the CI time does not rest on it.
 
 Idle current above the running current
    With START high the precharge ties each sense node to V_L, so the low comparator sits at its trip point and its

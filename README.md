@@ -121,8 +121,9 @@ The runs:
   the first) through `signoff sim`, each corner's pair started together on one machine, with 5 to 10 processes on
   it. The CPU time section has the figures.
 - ext-2: `make extracted` on the pulling bench of commit 12cc990 with the `benches/extracted.toml` of commit
-  1628193, at every corner on the capacitance-only extraction of the drawn core. A first attempt with the whole circuit's solver options stopped at the operating point at typ
-  (Design failures, operating point of the pulling bench).
+  1628193, at every corner on the capacitance-only extraction of the drawn core. A first attempt with the whole
+  circuit's solver options stopped at the operating point at typ (Design failures, operating point of the pulling
+  bench).
 - hum-1: `signoff sim signoff/trevik.toml model --at temp=30,45` at every corner on commit 12cc990, for the
   humidity code's drift over 30 to 45 C.
 - noise-1: `signoff sim signoff/trevik.toml noise` at every corner on the noise bench of commit 1628193.
@@ -228,11 +229,11 @@ faults take the last 2.5 minutes.
 CI-8's 118 minutes and 794 CPU-minutes came from another machine, so those figures are not compared with CI-11's.
 base-1, the clean-clone `.ci/run` of commit 01baedf, whose benches are those of CI-8, ran on this machine alone right
 after CI-11 and took 61.5 minutes and 402 CPU-minutes, so the machine of CI-8 was 1.9 times slower on the same run.
-At that ratio CI-11 and CI-12 would take about 96 and 103 minutes there; those figures are scaled, not run, and the
-two runs on this machine differ by 7 % in wall time. From base-1 to CI-11, one run
-after the other on this machine with eight runs at once in both, the conversions took 4 to 7 % less CPU, supply 38
-to 40 % of its CPU and the model bench 50 to 56 %. The savings of the shortened benches were also measured side by
-side (len-1), each corner's pair started together on one machine:
+At that ratio CI-11 and CI-12 would take about 96 and 103 minutes there; those figures are scaled, not run. CI-11 and
+CI-12, with the same benches on the same machine, differ by 7 % in wall time and by 7 to 10 % in each
+conversion's CPU, so runs made one after the other compare only to that spread. Against base-1 the conversions took 4
+to 7 % less CPU in CI-11 and 0 to 4 % more in CI-12. The savings of the shortened benches were therefore measured
+side by side (len-1), each corner's pair started together on one machine:
 
 | Bench | Corner | Sixteen cycles, commit 01baedf | Four cycles after the first, commit 12cc990 | Share |
 |---|---|---|---|---|
@@ -245,8 +246,9 @@ side (len-1), each corner's pair started together on one machine:
 
 supply is below half of its former CPU at every corner. The model bench is not: its block runs, which feed the
 model and are the same in the conversions' posts, stay at 2.0 to 2.9 CPU-minutes a corner (Design failures, model
-bench above half of its former CPU). The conversions now end 0.1 ms after DTR rather than at 14.1 ms, which saved 4
-to 7 % of their CPU (base-1 against CI-11); their saving was not measured side by side.
+bench above half of its former CPU). The conversions now end 0.1 ms after DTR rather than at 14.1 ms. Their saving
+was not measured side by side, and between runs made one after the other it is smaller than the spread, so none is
+claimed.
 
 ## Layout
 
