@@ -167,11 +167,11 @@ N 1480 1470 1480 1450 {lab=sink_dump}
 C {lab_pin.sym} 1480 1450 0 1 {name=l49 sig_type=std_logic lab=sink_dump}
 N 1440 1500 1400 1500 {lab=run_n}
 C {lab_pin.sym} 1400 1500 0 0 {name=l50 sig_type=std_logic lab=run_n}
-N 1480 1530 1480 1550 {lab=sink}
-C {lab_pin.sym} 1480 1550 0 1 {name=l51 sig_type=std_logic lab=sink}
+N 1480 1530 1480 1550 {lab=sink_sw}
+C {lab_pin.sym} 1480 1550 0 1 {name=l51 sig_type=std_logic lab=sink_sw}
 N 1480 1500 1590 1500 {lab=vss}
 C {lab_pin.sym} 1590 1500 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {sink from its dump for all of run low; sized as M18} 1500 1560 0 0 0.2 0.2 {}
+T {ties sink_sw to the dump for all of run low, so no node floats between two open switches at the idle operating point; sink keeps its dump through M9, since the latch holds q high while idle; sized as M18} 1500 1560 0 0 0.2 0.2 {}
 T {DUMPS} 120 1780 0 0 0.4 0.4 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 1940 0 0 {name=M10 l=8u w=2u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"

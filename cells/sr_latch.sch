@@ -12,35 +12,10 @@ C {ipin.sym} -160 280 0 0 {name=p4 lab=r}
 C {ipin.sym} -160 320 0 0 {name=p5 lab=run}
 C {opin.sym} -160 360 0 0 {name=p6 lab=q}
 C {opin.sym} -160 400 0 0 {name=p7 lab=qb}
-T {RUN INVERTER} 120 120 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 280 0 0 {name=M1 l=0.45u w=1u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {QB GATE, NOR OF S AND Q} 120 460 0 0 0.4 0.4 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 620 0 0 {name=M3 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.3p ad=0.3p ps=2.6u pd=2.6u}
-N 220 250 220 230 {lab=vdda}
-C {lab_pin.sym} 220 230 0 1 {name=l1 sig_type=std_logic lab=vdda}
-N 180 280 140 280 {lab=run}
-C {lab_pin.sym} 140 280 0 0 {name=l2 sig_type=std_logic lab=run}
-N 220 310 220 330 {lab=run_n}
-C {lab_pin.sym} 220 330 0 1 {name=l3 sig_type=std_logic lab=run_n}
-N 220 280 330 280 {lab=vdda}
-C {lab_pin.sym} 330 280 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {minimum length} 240 340 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 620 280 0 0 {name=M2 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-N 640 250 640 230 {lab=run_n}
-C {lab_pin.sym} 640 230 0 1 {name=l5 sig_type=std_logic lab=run_n}
-N 600 280 560 280 {lab=run}
-C {lab_pin.sym} 560 280 0 0 {name=l6 sig_type=std_logic lab=run}
-N 640 310 640 330 {lab=vss}
-C {lab_pin.sym} 640 330 0 1 {name=l7 sig_type=std_logic lab=vss}
-N 640 280 750 280 {lab=vss}
-C {lab_pin.sym} 750 280 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {minimum length} 660 340 0 0 0.2 0.2 {}
-T {QB GATE, NOR OF S, RUN_N AND Q} 120 460 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 620 0 0 {name=M3 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.9p ad=0.9p ps=6.6u pd=6.6u}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
 N 220 590 220 570 {lab=vdda}
 C {lab_pin.sym} 220 570 0 1 {name=l9 sig_type=std_logic lab=vdda}
 N 180 620 140 620 {lab=s}
@@ -49,24 +24,12 @@ N 220 650 220 670 {lab=stack1}
 C {lab_pin.sym} 220 670 0 1 {name=l11 sig_type=std_logic lab=stack1}
 N 220 620 330 620 {lab=vdda}
 C {lab_pin.sym} 330 620 0 1 {name=l12 sig_type=std_logic lab=vdda}
-T {three in series, so three times the width} 240 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 620 620 0 0 {name=M4 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
+T {two in series, so twice the width} 240 680 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_hv_pmos.sym} 1040 620 0 0 {name=M5 l=0.45u w=2u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.9p ad=0.9p ps=6.6u pd=6.6u}
-N 640 590 640 570 {lab=stack1}
-C {lab_pin.sym} 640 570 0 1 {name=l13 sig_type=std_logic lab=stack1}
-N 600 620 560 620 {lab=run_n}
-C {lab_pin.sym} 560 620 0 0 {name=l14 sig_type=std_logic lab=run_n}
-N 640 650 640 670 {lab=stack2}
-C {lab_pin.sym} 640 670 0 1 {name=l15 sig_type=std_logic lab=stack2}
-N 640 620 750 620 {lab=vdda}
-C {lab_pin.sym} 750 620 0 1 {name=l16 sig_type=std_logic lab=vdda}
-T {series with M3} 660 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1040 620 0 0 {name=M5 l=0.45u w=3u ng=1 m=1 model=sg13_hv_pmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.9p ad=0.9p ps=6.6u pd=6.6u}
-N 1060 590 1060 570 {lab=stack2}
-C {lab_pin.sym} 1060 570 0 1 {name=l17 sig_type=std_logic lab=stack2}
+as=0.6p ad=0.6p ps=4.6u pd=4.6u}
+N 1060 590 1060 570 {lab=stack1}
+C {lab_pin.sym} 1060 570 0 1 {name=l17 sig_type=std_logic lab=stack1}
 N 1020 620 980 620 {lab=q}
 C {lab_pin.sym} 980 620 0 0 {name=l18 sig_type=std_logic lab=q}
 N 1060 650 1060 670 {lab=qb}
@@ -85,19 +48,7 @@ N 1480 650 1480 670 {lab=vss}
 C {lab_pin.sym} 1480 670 0 1 {name=l23 sig_type=std_logic lab=vss}
 N 1480 620 1590 620 {lab=vss}
 C {lab_pin.sym} 1590 620 0 1 {name=l24 sig_type=std_logic lab=vss}
-T {set} 1500 680 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 880 0 0 {name=M7 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
-format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
-as=0.15p ad=0.15p ps=1.6u pd=1.6u}
-N 220 850 220 830 {lab=qb}
-C {lab_pin.sym} 220 830 0 1 {name=l25 sig_type=std_logic lab=qb}
-N 180 880 140 880 {lab=run_n}
-C {lab_pin.sym} 140 880 0 0 {name=l26 sig_type=std_logic lab=run_n}
-N 220 910 220 930 {lab=vss}
-C {lab_pin.sym} 220 930 0 1 {name=l27 sig_type=std_logic lab=vss}
-N 220 880 330 880 {lab=vss}
-C {lab_pin.sym} 330 880 0 1 {name=l28 sig_type=std_logic lab=vss}
-T {run low clears qb} 240 940 0 0 0.2 0.2 {}
+T {set, and the idle clear of qb, since both comparators hold their outputs high for all of run low} 1500 680 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_hv_nmos.sym} 620 880 0 0 {name=M8 l=0.45u w=0.5u ng=1 m=1 model=sg13_hv_nmos spiceprefix=X
 format="@spiceprefix@name @pinlist @model w=@w l=@l ng=@ng m=@m as=@as ad=@ad ps=@ps pd=@pd"
 as=0.15p ad=0.15p ps=1.6u pd=1.6u}
@@ -184,18 +135,10 @@ N 640 1480 750 1480 {lab=vss}
 C {lab_pin.sym} 750 1480 0 1 {name=l56 sig_type=std_logic lab=vss}
 T {feedback} 660 1540 0 0 0.2 0.2 {}
 T {WIRE LOADS} 120 1660 0 0 0.4 0.4 {}
-C {sg13g2_pr/cap_cpara.sym} 200 1820 0 0 {name=C1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 200 1790 0 1 {name=l57 sig_type=std_logic lab=run_n}
-C {lab_pin.sym} 200 1850 0 1 {name=l58 sig_type=std_logic lab=vss}
-T {estimated wire load} 240 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 620 1820 0 0 {name=C2 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 620 1790 0 1 {name=l59 sig_type=std_logic lab=stack1}
 C {lab_pin.sym} 620 1850 0 1 {name=l60 sig_type=std_logic lab=vss}
 T {estimated wire load} 660 1860 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1040 1820 0 0 {name=C3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1040 1790 0 1 {name=l61 sig_type=std_logic lab=stack2}
-C {lab_pin.sym} 1040 1850 0 1 {name=l62 sig_type=std_logic lab=vss}
-T {estimated wire load} 1080 1860 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cpara.sym} 1460 1820 0 0 {name=C4 model=cparasitic C=1f spiceprefix=X}
 C {lab_pin.sym} 1460 1790 0 1 {name=l63 sig_type=std_logic lab=stack3}
 C {lab_pin.sym} 1460 1850 0 1 {name=l64 sig_type=std_logic lab=vss}
