@@ -261,7 +261,114 @@ Half a decision's timepoints out of reach of the tolerances and of comparator ga
    What remains is a shorter chain of fewer transistors from the comparator to the current switches, which means
    new cmp, sr_latch and osc_drive leaves, their layouts and a new core. The bound above, 13 % of a decision's
    timepoints and 40 % of one oscillator's CPU, shrinks on the whole circuit, where the generators, buffers and mode
-   switches stay, so it falls short of half too. None of it is built.
+   switches stay, so it falls short of half too. The drive and the latch were later rebuilt on that line, with their
+   run gating kept off the decision path (the next two entries). The comparator's output stage keeps its run device
+   (design review R17).
+
+Run gating on the drive's decision path
+   In osc_drive, q and qb reached the steering switches through a NAND with run and an inverter each, so every
+   decision switched two more stages in turn after the latch, each costing its own timepoints at trtol 0.03. The
+   switches now take their gates from q and qb. A run device in series with each capacitor-side switch and a run_n
+   device across each dump switch hold the idle state (design review R1 and R29), and run switches only at the start
+   and end of a conversion. The leaf has 19 transistors instead of 27. The first 1.2 ms of conv_temp (release and
+   about 50 decisions), the landed leaves and the new drive started together on one machine (lean-1):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Landed leaves
+        - New drive
+        - CPU
+      * - typ
+        - 251.0 s, 63,034 timepoints
+        - 218.5 s, 56,735
+        - 13.0 % less
+      * - slow_cold
+        - 209.6 s, 51,762
+        - 180.0 s, 46,626
+        - 14.1 % less
+      * - fast_hot
+        - 346.2 s, 88,585
+        - 302.9 s, 82,097
+        - 12.5 % less
+
+   Oscillator A's period grew by 4.6, 10.9 and 18.3 ns at slow_cold, typ and fast_hot, against 43 to 51 us, and the
+   ratio of the two frequencies moved by 19, 2 and 36 ppm. Each capacitor sat 0.3 to 1.2 mV above V_L at release,
+   against 1.0 to 2.1 mV before.
+
+Run stack in the latch's qb gate
+   sr_latch cleared qb while run was low through a run_n NMOS and a run_n PMOS in its three-high pull-up stack, with
+   a run inverter of its own. Both comparators already hold s and r high for all of run low (design review R17), so
+   s alone clears qb. The trial left out the run inverter, the run_n devices and the stack's middle node, with the
+   two remaining PMOS at 2 um instead of 3 um (10 transistors against 14). Against the new drive alone, side by side
+   (lean-2), the slice took 202.0 s against 215.6 s at typ (54,482 against 56,735 timepoints), 166.3 s against
+   177.7 s at slow_cold (45,790 against 46,626) and 290.5 s against 308.7 s at fast_hot (81,407 against 82,097),
+   6 % less CPU at each corner, so the change was kept. The same deck run twice in different batches differed by
+   0.7 to 3.6 % in CPU and not at all in timepoints.
+
+Narrower ls_down input on q
+   ls_down's 4 um input PMOS is the largest gate on q. A trial at 2 um, with the new drive and latch on both sides
+   (lean-3), gave 195.7 s against 200.6 s at typ, 166.6 s against 172.2 s at slow_cold and 298.8 s against 296.7 s
+   at fast_hot, with 0.0 to 0.6 % fewer timepoints. That is within the 0.7 to 3.6 % by which repeated runs differ,
+   so the leaf stays at 4 um.
+
+Extracted core still too costly for CI
+   The core was to take its layout key in the sign-off configuration if, side by side on one machine, the 1.2 ms
+   slice of conv_temp on the extracted core with the new leaves cost at most 85 % of the slice on the schematic core
+   with the landed leaves, at every corner. The new drive and latch gave these slices on the schematic core, against
+   the landed leaves (lean-4):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Landed leaves, schematic core
+        - New leaves, schematic core
+        - Share
+      * - typ
+        - 247.3 s, 63,034 timepoints
+        - 194.3 s, 54,485
+        - 79 %
+      * - slow_cold
+        - 205.7 s, 51,762
+        - 170.1 s, 45,790
+        - 83 %
+      * - fast_hot
+        - 352.4 s, 88,585
+        - 290.5 s, 81,373
+        - 82 %
+
+   On the capacitance-only extraction of the redrawn core (2,400.6 fF of wiring), against the landed leaves on the
+   schematic core in the same batch (ext-3):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Landed leaves, schematic core
+        - New leaves, extracted core
+        - Share
+      * - typ
+        - 272.0 s, 63,034 timepoints
+        - 232.8 s, 57,587
+        - 86 %
+      * - slow_cold
+        - 219.9 s, 51,762
+        - 189.7 s, 47,044
+        - 86 %
+      * - fast_hot
+        - 361.9 s, 88,585
+        - 334.8 s, 85,486
+        - 93 %
+
+   The extraction adds 3 to 6 % to the new leaves' timepoints (ext-3 against lean-4, since timepoints do not depend
+   on the machine's load), and the condition fails at every corner, by 1 point at typ and slow_cold and by 8 at
+   fast_hot. The trial of a narrower
+   ls_down input saved nothing beyond the spread, and the comparator's output stage keeps its run device, so no
+   further change in the chain was found that pays. The core keeps no layout key in CI, and the pulling rows on the
+   extracted core stay with ``make extracted``. The two batches ran the same landed deck at 247 to 352 s and at 272
+   to 362 s, so figures compare only within a batch.
 
 Every node kept after a reset
    ngspice's reset empties the save list, so in supply, pulling, idd and bias_kick every run after a reset kept
@@ -487,3 +594,18 @@ Operating point of the extracted core
    Newton iterations and ngspice fell back to a transient, which stopped before the 26 pF capacitors had settled, so
    the hold figure read 1.77 mV. The core's configuration sets itl1=1000, and the point now converges directly, with
    every capacitor within 0.1 uV of its buffer.
+
+Floating node in the new drive at the idle operating point
+   The first drawing of the new osc_drive ran M19 across the sink's dump switch, as M18 runs across the source's.
+   While idle the latch holds qb low and run is low, so sink_sw sat between two open switches (M8 and M17) with no
+   DC path. On the extracted core the idle point at typ failed Newton, gmin and source stepping even with itl1=1000,
+   and ngspice's transient fallback left C_REF 1.77 mV from its buffer (row core_idle_hold). The schematic core fell
+   back at four of six points near typ (36 to 38 C, 3.25 to 3.35 V) where the landed drive converged at all six.
+   M19 now ties sink_sw to the dump while run is low, and the sink keeps its dump through M9, since q is high while
+   idle. The core's configuration then passed at every corner (3.2e-5 mV at fast_hot), and idle_op converged at 36,
+   37.5 and 38 C at typ on both the schematic and the extracted core.
+
+Via2 without an endcap on the drive's latch pins
+   The new osc_drive's q and qb risers ended flush with their pins, and the core puts a Via2 on each Metal2 pin, so
+   the kit's deck found four V2.c1 errors on the core while the leaf alone was clean. Both risers now run 0.2 um past
+   their pins.

@@ -25,7 +25,7 @@ here.
   carries an open Metal3 stub of the same length, so both nets carry the same wiring.
 - Every device has its own guard ring from the leaf cells, and a substrate ring tied to vss surrounds the core.
 
-The block is 821.1 x 350.2 um with the ring.
+The block is 789.8 x 343.6 um with the ring.
 
 .. image:: trevik_core.png
    :width: 100 %
@@ -40,11 +40,11 @@ The picture is made by ``make core-png``.
    * - KLayout DRC, kit deck
      - 0 errors
    * - LVS against the schematic core without its estimated wire loads
-     - 236 devices and 15 ports match
+     - 212 devices and 15 ports match
    * - Extracted wiring, all nets
-     - 2,608.7 fF
+     - 2,400.6 fF
    * - cref and ct to other nets
-     - 446.7 fF and 450.5 fF, of which about 398 fF each lies inside the array
+     - 446.0 fF and 449.9 fF, of which about 398 fF each lies inside the array
    * - Largest capacitor distance from its V_L buffer at the idle operating point
      - 3.2e-5 mV (fast_hot), against at most 1 mV
    * - LU.b, NW.b1 and wide-line spacing, own counts (rules bench through signoff sim, run folder rules2)
@@ -77,6 +77,9 @@ cells are not included.
      - 7.1 to 11.3 ohm
      - 7.6 to 11.4 ohm
 
+The table was calculated on the drawing before osc_drive and sr_latch were redrawn. The present rails are about
+31 um shorter, because both leaves are narrower, so its figures bound the present ones from above and were not
+calculated again.
 At the high-resistance corner (0.103 ohm/sq, 20 ohm per cut) the totals reach 16.3 ohm on VDDA and 17.8 ohm on VSS.
 The pulling bench feeds the core through the high-corner totals, 16.3 ohm in VDDA and 17.8 ohm in VSS, shared by
 both oscillators, on the schematic core in CI and on the extracted core through ``make extracted``.
@@ -175,11 +178,11 @@ side by side in the same orientation.
      - 26.82 x 20.40
      - 11
    * - sr_latch
-     - 26.03 x 23.20
-     - 14
+     - 16.99 x 19.40
+     - 10
    * - osc_drive
-     - 87.2 x 32.3
-     - 27
+     - 80.64 x 23.90
+     - 19
    * - ls_down
      - 6.8 x 15.8
      - 4

@@ -101,6 +101,15 @@ are schematics.
 
 The runs:
 
+- lean-1 to lean-4: the first 1.2 ms of conv_temp (the release and about 50 decisions) at each corner, the deck
+  that `signoff sim` writes for the corner with its control section cut to one transient of 1.2 ms, run by hand,
+  each pair of variants started together on one machine with six processes on it. lean-1: the leaves of commit
+  ce9f5ba against the new drive of commit 052c08d; lean-2: the new drive against the new drive and latch (a copy's
+  netlist); lean-3: that against a narrower ls_down input as well; lean-4: the leaves of ce9f5ba against those of
+  a97bd0c. Timepoints are the same in every repeat of a deck, CPU within 0.7 to 3.6 %.
+- ext-3: the same slice, the leaves of ce9f5ba on the schematic core against those of a97bd0c on the
+  capacitance-only extraction of the redrawn core (a configuration like `benches/extracted.toml` with the sign-off
+  solver options), started together on one machine.
 - CI-11: the clean-clone `.ci/run` of commit 62b7e8d, beside an unchanged copy of the shared folder, with an
   empty HOME. It took 49.9 minutes on 8 cores. pytest passed (92 tests), and `signoff/trevik_core.toml` and
   `signoff/trevik.toml` both gave SIGNOFF PASS, the latter with 43 of 43 spec items and all four faults. The table is
@@ -254,7 +263,7 @@ claimed.
 
 The core is drawn in Magic (`layout/trevik_core.tcl`): the common-centroid array of C_REF and C_T with its ring of
 dummies above, and the two oscillators' leaf cells below, A left of the centre line and B right of it. It is
-821.1 x 350.2 um. `signoff run signoff/trevik_core.toml` checks it with the kit's DRC deck, netgen LVS against the
+789.8 x 343.6 um. `signoff run signoff/trevik_core.toml` checks it with the kit's DRC deck, netgen LVS against the
 schematic core and a capacitance-only extraction, and simulates the idle operating point on the extracted core. The
 benches of `signoff/trevik.toml` still simulate the schematic core, and `make extracted` runs the pulling bench on
 the extracted core through `benches/extracted.toml`, which CI does not run. The layout notes in `doc/` give the
