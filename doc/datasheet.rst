@@ -142,14 +142,14 @@ then clocks 9 or 17 bits out on SDO, and SCLK edges before DTR are ignored. DTR 
    * - 8-bit conversion, START falling to DTR, temperature mode
      - 13.16 ms
      - 10.99 ms
-     - 8.99 ms
+     - 9.00 ms
    * - 8-bit conversion, humidity mode
      - 12.00 ms
      - 11.00 ms
-     - 9.98 ms
+     - 9.99 ms
 
 A 16-bit conversion takes 256 times as long. The 8-bit conversion times come from the conversion benches of run
-CI-11 (transistors and RTL, schematic), the 16-bit ones are scaled from them, and the periods come from the block runs
+CI-13 (transistors and RTL, schematic), the 16-bit ones are scaled from them, and the periods come from the block runs
 of the model bench in run sim-3. In the benches the host starts SCLK 5 us after it sees DTR, at 100 kHz.
 
 Resolution by mode
@@ -189,7 +189,7 @@ uses the 16-bit mode.
      - 2.3 to 3.4 s
 
 The counts per C are the nominal code at 37 C, 256 or 65578, times the 0.573 %/C of the nominal curve (gen_temp at
-typ, CI-11). The noise figures are the estimate of the Noise section (noise bench, noise-1). The counts per %RH come
+typ, CI-13). The noise figures are the estimate of the Noise section (noise bench, noise-1). The counts per %RH come
 from the model's humidity ratio at typ, 1.00097 at 50 %RH for 26.65 pF at the pin (model bench, hum-1), and the
 sensor slope.
 
@@ -206,7 +206,7 @@ corner, over the samples where the row has them. The runs are named in the READM
 The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling rows
 are written for the extracted core. In the table their figures come from the schematic core. On the
 capacitance-only extraction of the drawn core, with the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by
-both oscillators, ``make extracted`` gives the following (ext-2, extracted core).
+both oscillators, ``make extracted`` gives the following (ext-4, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -216,13 +216,13 @@ both oscillators, ``make extracted`` gives the following (ext-2, extracted core)
      - typ
      - fast_hot
    * - Error against the single-oscillator runs
-     - 6.5 ppm
-     - 18.1 ppm
-     - 33.3 ppm
+     - 4.4 ppm
+     - 13.4 ppm
+     - 27.7 ppm
    * - Single-oscillator ratio T_B/T_A after the secant step
-     - 1.0009992
-     - 1.0010024
-     - 1.0010005
+     - 1.0009988
+     - 1.0010047
+     - 1.0010022
 
 Plots
 -----

@@ -27,7 +27,7 @@ those named in the README's results.
        mode follows MODE while START is high.
      - conv_temp and conv_hum start after a START that changes the mode and print each capacitor's distance from
        V_L at release and the first half period against the steady one (own rows ``release_*``).
-     - sim-3 at every corner: 0.85 to 1.57 mV and 0.46 to 0.56 %.
+     - CI-13 at every corner, with the redrawn drive: 0.31 to 0.52 mV and 0.47 to 0.61 %.
    * - R2
      - A code offset cannot remove gain errors, and rhigh for I_T against rppd for I_REF is a gain error of up to
        1 C at the ends of 30 to 45 C.
@@ -114,8 +114,8 @@ those named in the README's results.
      - The pulling bench feeds VDDA and VSS through the drawn rails' largest resistance, 16.3 and 17.8 ohm at the
        kit's high sheet and via resistance, shared by both oscillators and the same in the coupled and single runs.
      - pulling, every corner.
-     - ext-2 at every corner on the extracted core: 6.5 to 33.3 ppm; CI-11 on the schematic core: 19.9, 28.3 and
-       37.3 ppm at slow_cold, typ and fast_hot
+     - ext-4 at every corner on the extracted core: 4.4 to 27.7 ppm; CI-13 on the schematic core: 17.1, 27.8 and
+       38.8 ppm at slow_cold, typ and fast_hot
    * - R12
      - Whole-circuit transients ran first-order steps, 5.6 times the timepoints of Gear-2 on the same slice, and no
        conversion finished.
@@ -154,8 +154,8 @@ those named in the README's results.
      - high
      - Cheaper whole-circuit runs, and a pulling bench that sets C_RH from short single-oscillator runs.
      - README CPU table.
-     - pulling takes 12.4 to 14.2 CPU-minutes a corner and a conversion 42 to 48 (CI-11), 356 CPU-minutes in all,
-       so this stays open (pending ``ci_time``)
+     - pulling takes 10.4 to 11.0 CPU-minutes a corner and a conversion 34.8 to 43.1 (CI-13), 308 CPU-minutes in
+       all, so this stays open (pending ``ci_time``)
    * - R16
      - The period overhead differs between the oscillators by up to 2731 ppm of the ratio.
      - medium
@@ -186,8 +186,8 @@ those named in the README's results.
      - high
      - Budget each run at its measured cost.
      - README CPU table.
-     - Open: each budget rests on measured times with eight runs at once (CI-8, len-1); one ``.ci/run`` took 49.9
-       minutes (CI-11), above the aim (pending ``ci_time``)
+     - Open: each budget rests on measured times with eight runs at once (CI-8, len-1); one ``.ci/run`` took 44.9
+       minutes (CI-13), above the aim (pending ``ci_time``)
    * - R21
      - The CPU table undercounted faults, model block runs and trim corners.
      - medium
@@ -220,15 +220,18 @@ those named in the README's results.
        extraction adds about 28 % to the CPU of a conversion slice.
      - high
      - supply and the model's transistor runs time four cycles after the first, the conversions end once the host
-       has read the result after DTR, and the longest rows come first in the locked limits. The leaner chain from
-       comparator to current switch and the core's layout key in the benches are not built, and until then
-       ``make extracted`` runs the pulling bench on the extracted core at every corner.
+       has read the result after DTR, and the longest rows come first in the locked limits. osc_drive drives its
+       switches from the latch with its run gating off the decision path, and sr_latch clears qb through s alone.
+       The core takes its layout key only where the extracted core's slice costs at most 85 % of the former
+       schematic slice, and until then ``make extracted`` runs the pulling bench on the extracted core at every
+       corner.
      - The README's CPU table of the final ``.ci/run``, with its total and wall time, and the side-by-side runs of
-       the present and the shortened supply and model benches.
-     - Open (pending ``ci_time`` and ``core_extracted``). CI-11 and CI-12 took 49.9 and 53.5 minutes on their 8-core
-       machine, about 96 to 103 minutes scaled to the machine of CI-8 (base-1), the conversions 42 to 52 CPU-minutes
-       each; side by side (len-1) supply fell to 37 to 41 % of
-       its former CPU and the model bench to 53 to 57 %. ext-2 gave pulling 6.5 to 33.3 ppm on the extracted core
+       the present and the shortened supply and model benches and of the landed and redrawn leaves.
+     - Open (pending ``ci_time`` and ``core_extracted``). CI-13 took 44.9 minutes and 308 CPU-minutes on 8 cores,
+       about 85 minutes scaled to the machine of CI-8 (base-1), the conversions 34.8 to 43.1 CPU-minutes each. Side
+       by side, the 1.2 ms conv_temp slice took 79 to 83 % of its former CPU with the new leaves (lean-4) and 86 to
+       93 % on the extracted core (ext-3), above the 85 % for the layout key; supply fell to 37 to 41 % of its former
+       CPU and the model bench to 53 to 57 % (len-1). ext-4 gave pulling 4.4 to 27.7 ppm on the extracted core
    * - R26
      - The raw humidity code carries the MIM corner of C_REF, about twice the 12 to 14 counts of the whole humidity
        range, so a host reading humidity from the raw code is wrong at a process corner.
@@ -237,7 +240,7 @@ those named in the README's results.
        gives the formula, a worked example and the detection threshold in counts in each mode.
      - Own row ``rh_span``, the 8-bit code change from 0 to 100 %RH at every corner (model, at least 10 counts),
        and the datasheet's humidity section.
-     - CI-11: 12, 13 and 14 counts at slow_cold, typ and fast_hot; the datasheet's threshold is 2 counts in
+     - CI-13: 12, 13 and 14 counts at slow_cold, typ and fast_hot; the datasheet's threshold is 2 counts in
        8-bit mode and 280 in 16-bit mode (noise-1, hum-1)
    * - R27
      - In 8-bit mode one count is about 0.68 C, coarser than the 0.5 C to be resolved, and the datasheet did not say
@@ -261,9 +264,13 @@ those named in the README's results.
      - high
      - Keep osc_drive's run gating, and move it off the decision path only in a chain that a whole-circuit slice
        shows to pay. Keep run in the comparator's output stage (R17).
-     - The release rows ``release_*`` and ``idle_current`` at every corner where they run.
-     - osc_drive keeps its run gating as drawn, so nothing changed here. CI-11: the release rows at 0.85 to 1.57 mV
-       and 0.46 to 0.56 %, ``idle_current`` 23.5 uA
+     - The release rows ``release_*`` and ``idle_current`` at every corner where they run, and the idle operating
+       point (``idle_op``, and ``core_idle_hold`` on the extracted core).
+     - osc_drive drives its switches from q and qb, with a run device in series with each capacitor-side switch, a
+       run_n device across the source's dump and one from sink_sw to the sink's dump; sr_latch clears qb through s,
+       which the comparator's run device holds high while idle. The slices lean-1 to lean-4 chose each change. CI-13:
+       the release rows at 0.31 to 0.52 mV and 0.47 to 0.61 %, the abort rows 0.53 mV and 0.48 % at slow_cold,
+       ``idle_current`` 23.5 uA, ``core_idle_hold`` at most 3.2e-5 mV
    * - R30
      - supply started from the idle operating point at 37 C would lose its figure, since that point fails gmin and
        source stepping at ff for 3.0 to 3.6 V and at tt for 3.0 V.
@@ -271,23 +278,23 @@ those named in the README's results.
      - supply keeps its power-up from 0 V and its release at 100 us, and times four cycles after the first at each
        supply.
      - supply at every corner (row ``supply_sensitivity``).
-     - CI-11: 0.00099, 0.00029 and 0.00065 % at slow_cold, typ and fast_hot, from the power-up at 0 V
+     - CI-13: 0.00047, 0.00069 and 0.00050 % at slow_cold, typ and fast_hot, from the power-up at 0 V
    * - R31
      - On the extracted core one scaling of C_RH leaves the single-oscillator ratio about 200 ppm short of 1.001,
        outside the bench's own check.
      - medium
      - A secant run of B alone where the check is more than 50 ppm off, and six periods after the first.
      - pulling at every corner on the extracted core (``make extracted``).
-     - ext-2: the check after one scaling was 1.000798, 1.000833 and 1.000759 at typ, slow_cold and fast_hot, and
-       the secant run put B alone at 1.0010027, 1.0009998 and 1.0010010; pulling 18.1, 6.5 and 33.3 ppm (extracted
-       core)
+     - ext-4, on the redrawn core: the check after one scaling was 1.000794, 1.000836 and 1.000745 at typ,
+       slow_cold and fast_hot, and the secant run put B alone at 1.0010047, 1.0009988 and 1.0010022; pulling 13.4,
+       4.4 and 27.7 ppm (extracted core)
    * - R32
      - A looser trtol saves CPU but is shown clean over a few hundred decisions only, while one ``.ci/run`` makes
        about 8000, and a stall leaves a met row without a figure.
      - high
      - trtol stays at 0.03. The CPU is cut in the bench lengths instead.
      - The total CPU and wall time of one ``.ci/run`` in the README.
-     - trtol is 0.03 in every deck. CI-11 took 49.9 minutes and 356 CPU-minutes on 8 cores, every conversion
+     - trtol is 0.03 in every deck. CI-13 took 44.9 minutes and 308 CPU-minutes on 8 cores, every conversion
        ran through
    * - R33
      - After a sleep, osc B's V_L follower charges C_T and the CRH pin together from 0 V, and 70 us of START leaves

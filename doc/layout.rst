@@ -32,7 +32,7 @@ The block is 789.8 x 343.6 um with the ring.
 
 The picture is made by ``make core-png``.
 
-.. list-table:: Core checks (signoff run signoff/trevik_core.toml, extracted layout)
+.. list-table:: Core checks (signoff run signoff/trevik_core.toml in CI-13, extracted layout)
    :header-rows: 1
 
    * - Check
@@ -47,7 +47,7 @@ The picture is made by ``make core-png``.
      - 446.0 fF and 449.9 fF, of which about 398 fF each lies inside the array
    * - Largest capacitor distance from its V_L buffer at the idle operating point
      - 3.2e-5 mV (fast_hot), against at most 1 mV
-   * - LU.b, NW.b1 and wide-line spacing, own counts (rules bench through signoff sim, run folder rules2)
+   * - LU.b, NW.b1 and wide-line spacing, own counts (rules bench, CI-13)
      - 0, 0 and 0
 
 The LVS netlist ``build/layout/trevik_core_lvs.spice`` is written by make from the leaf netlists,
@@ -195,8 +195,8 @@ side by side in the same orientation.
 
 The ``leaves`` bench (``make leaf-counts``) runs Magic's full DRC, the kit's KLayout deck without density, netgen
 against the leaf's schematic and the own rule counts on every leaf, and CI holds each count at zero (rows
-``leaf_drc``, ``leaf_lvs`` and ``leaf_rules``). Every count was 0 in its run through ``signoff sim`` (run folder
-leaves1). ``make layout-leaves`` fails on any count above zero.
+``leaf_drc``, ``leaf_lvs`` and ``leaf_rules``). Every count was 0 in CI-13. ``make layout-leaves`` fails on any
+count above zero.
 
 Own rule counts
 ---------------
@@ -214,7 +214,7 @@ bench of ``signoff/trevik.toml`` runs it on the drawn core, its array included, 
 - NW.b1. Two separate N-wells must be 1.8 um apart. Wells of one net closer than NW.b are drawn as one, so two
   separate wells are taken as two nets.
 
-On the core every count is 0 (bench ``rules`` at typ through ``signoff sim``, run folder rules2). The planted fault
+On the core every count is 0 (bench ``rules`` in CI-13). The planted fault
 ``cap_array_channel`` draws the array's grounded rails 0.4 um nearer the units, and the Metal5 count on the core
 then finds 240 spaces under 0.6 um (rules.py on the core built from a patched copy of the tree).
 

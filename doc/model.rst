@@ -79,9 +79,10 @@ down.
 Results
 -------
 
-The figures come from ``signoff sim signoff/trevik.toml model`` at each corner on the schematic (run len-1 of the
-README), with the solver options of the sign-off configuration. The ratios are from transistors (circuit) and from
-the model, and the codes from the model.
+The figures come from the model bench at each corner on the schematic in CI-13, with the redrawn drive and latch
+and the solver options of the sign-off configuration. The overhead of each half period taken from the block runs is
+180 and 153 ns at slow_cold, 145 and 145 ns at typ and 118 and 131 ns at fast_hot (osc A and osc B). The ratios
+are from transistors (circuit) and from the model, and the codes from the model.
 
 .. list-table::
    :header-rows: 1
@@ -91,21 +92,21 @@ the model, and the codes from the model.
      - typ
      - fast_hot
    * - Temperature ratio, circuit and model
-     - 0.71398, 0.71396
+     - 0.71396, 0.71394
      - 1.0006, 1.0006
-     - 1.3269, 1.3269
+     - 1.3270, 1.3270
    * - temp_ratio_error_pct
-     - 0.0027
+     - 0.0029
      - 0.0016
-     - 0.0006
+     - 0.0009
    * - Humidity ratio, circuit and model
-     - 0.91135, 0.91124
+     - 0.91136, 0.91125
      - 1.0009, 1.0009
-     - 1.1101, 1.1106
+     - 1.1101, 1.1105
    * - hum_ratio_error_pct
-     - 0.0116
+     - 0.0119
      - 0.0002
-     - 0.0411
+     - 0.0408
    * - Model code, temperature and humidity mode
      - 182, 233
      - 256, 256
@@ -116,9 +117,9 @@ the model, and the codes from the model.
      - 277, 291, 0
 
 Every ratio error is under the 0.1 % design target. The conversions print the model's code for their own corner
-beside the transistor code (rows model_code_temp and model_code_hum). With sixteen cycles in sim-3 the ratio errors
-were 0.0026, 0.0004 and 0.0012 % in temperature mode and 0.0130, 0.0005 and 0.0412 % in humidity mode, so four cycles
-move them by at most 15 ppm.
+beside the transistor code (rows model_code_temp and model_code_hum). With sixteen cycles and the former leaves in
+sim-3 the ratio errors were 0.0026, 0.0004 and 0.0012 % in temperature mode and 0.0130, 0.0005 and 0.0412 % in
+humidity mode.
 
 CPU time
 --------

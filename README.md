@@ -38,65 +38,65 @@ the resolution of each mode, the humidity baseline, the trim and the noise estim
 <!-- rows: written by doc/rows.py -->
 | Row | Limit | slow_cold | typ | fast_hot | Source | Run | Status |
 |---|---|---|---|---|---|---|---|
-| conversion_temp_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-11 | met |
-| conversion_hum_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-11 | met |
-| conversion_temp | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-11 | met |
-| conversion_hum | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-11 | met |
-| model_code_temp | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-11 | met |
-| model_code_hum | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-11 | met |
-| pulling | at most 200 ppm | 19.9 | 28.3 | 37.3 | transistors, schematic | CI-11 | met |
-| pulling_stretch | at most 50 ppm | 19.9 | 28.3 | 37.3 | transistors, schematic | CI-11 | met |
-| supply_sensitivity | at most 0.1 % | 0.000992 | 0.000293 | 0.00065 | transistors, schematic | CI-11 | met |
-| temp_sensitivity | at least 0.45 %/C | 0.568 | 0.573 | 0.576 | transistors, schematic | CI-11 | met |
-| temp_nonlinearity | at most 0.4 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-11 | met |
-| temp_nonlinearity_stretch | at most 0.2 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-11 | met |
-| startup_ptat | at most 200 us | 19.9 | 17.9 | 16.2 | transistors, schematic | CI-11 | met |
-| startup_ref | at most 200 us | 14.3 | 13.8 | 13.4 | transistors, schematic | CI-11 | met |
-| supply_current | at most 40 uA |  | 20.7 |  | transistors, schematic | CI-11 | met |
-| buffer_phase_margin | at least 60 deg | 87.7 | 87.6 | 87.3 | transistors, schematic | CI-11 | met |
-| model_ratio_temp | at most 0.3 % | 0.00269 | 0.00156 | 0.000594 | model, schematic | CI-11 | met |
-| model_ratio_hum | at most 0.3 % | 0.0116 | 0.000167 | 0.0411 | model, schematic | CI-11 | met |
-| rh_monotonic | at most 0 steps | 0 | 0 | 0 | model, schematic | CI-11 | met |
-| trimmed_error | at most 0.5 C, 20 samples | not run | 0.158 | not run | model, schematic | CI-11 | met |
-| ratio_sigma | reported, 20 samples | not run | 4.58 % | not run | model, schematic | CI-11 | reported |
-| logic_bench | at most 0 checks |  | 0 |  | RTL | CI-11 | met |
-| logic_reset | at most 0 outputs |  | 0 |  | RTL | CI-11 | met |
-| flow_violations | at most 0 violations |  | 0 |  | OpenROAD flow | CI-11 | met |
-| flow_setup_slack | at least 0 ns |  | 78.6 |  | OpenROAD flow | CI-11 | met |
-| flow_hold_slack | at least 0 ns |  | 0.179 |  | OpenROAD flow | CI-11 | met |
-| rh_span | at least 10 counts | 12 | 13 | 14 | model, schematic | CI-11 | met |
-| trimmed_error_corner | at most 0.5 C | 0.0782 |  | 0.0484 | model, schematic | CI-11 | met |
-| idle_op_hold | at most 1 mV | 1.73e-07 | 9.6e-07 | 7.88e-05 | transistors, schematic | CI-11 | met |
-| idle_op_window | at least 0.6 V | 0.908 | 0.8 | 0.7 | transistors, schematic | CI-11 | met |
-| bias_kick_shift | at most 50 ppm | 2.26 | 2.38 | 2.32 | transistors, schematic | CI-11 | met |
-| release_precharge_temp | at most 5 mV | 0.848 | 1.18 | 1.57 | transistors, schematic | CI-11 | met |
-| release_precharge_hum | at most 5 mV | 0.849 | 1.18 | 1.57 | transistors, schematic | CI-11 | met |
-| release_first_half_temp | at most 1 % | 0.463 | 0.504 | 0.562 | transistors, schematic | CI-11 | met |
-| release_first_half_hum | at most 1 % | 0.492 | 0.505 | 0.544 | transistors, schematic | CI-11 | met |
-| release_abort_precharge | at most 5 mV | 0.85 |  |  | transistors, schematic | CI-11 | met |
-| release_abort_first_half | at most 1 % | 0.472 |  |  | transistors, schematic | CI-11 | met |
-| gen_mismatch_ratio37 | reported, 20 samples | not run | 4.59 % | not run | transistors, schematic | CI-11 | reported |
-| gen_mismatch_ptat_gain | sigma/mean at most 2 %, 20 samples | not run | 1.42 % | not run | transistors, schematic | CI-11 | met |
-| idle_current | at most 25 uA |  | 23.5 |  | transistors, schematic | CI-11 | met |
-| level_shift_delay | at most 20 ns | 4.8 | 3.74 | 3.19 | transistors, schematic | CI-11 | met |
-| layout_tie_distance | at most 0 areas |  | 0 |  | drawn core | CI-11 | met |
-| layout_wide_space | at most 0 spaces |  | 0 |  | drawn core | CI-11 | met |
-| layout_well_space | at most 0 pairs |  | 0 |  | drawn core | CI-11 | met |
-| leaf_drc | at most 0 errors |  | 0 |  | drawn leaves | CI-11 | met |
-| leaf_lvs | at most 0 leaves |  | 0 |  | drawn leaves | CI-11 | met |
-| leaf_rules | at most 0 violations |  | 0 |  | drawn leaves | CI-11 | met |
+| conversion_temp_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-13 | met |
+| conversion_hum_typ | at most 1 counts |  | 0 |  | transistors and RTL, schematic | CI-13 | met |
+| conversion_temp | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-13 | met |
+| conversion_hum | at most 1 counts | 0 | 0 | 0 | transistors and RTL, schematic | CI-13 | met |
+| model_code_temp | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-13 | met |
+| model_code_hum | at most 1 counts | 0 | 0 | 0 | model, schematic | CI-13 | met |
+| pulling | at most 200 ppm | 17.1 | 27.8 | 38.8 | transistors, schematic | CI-13 | met |
+| pulling_stretch | at most 50 ppm | 17.1 | 27.8 | 38.8 | transistors, schematic | CI-13 | met |
+| supply_sensitivity | at most 0.1 % | 0.000466 | 0.000691 | 0.000504 | transistors, schematic | CI-13 | met |
+| temp_sensitivity | at least 0.45 %/C | 0.568 | 0.573 | 0.576 | transistors, schematic | CI-13 | met |
+| temp_nonlinearity | at most 0.4 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-13 | met |
+| temp_nonlinearity_stretch | at most 0.2 C | 0.155 | 0.158 | 0.16 | transistors, schematic | CI-13 | met |
+| startup_ptat | at most 200 us | 19.9 | 17.9 | 16.2 | transistors, schematic | CI-13 | met |
+| startup_ref | at most 200 us | 14.3 | 13.8 | 13.4 | transistors, schematic | CI-13 | met |
+| supply_current | at most 40 uA |  | 20.7 |  | transistors, schematic | CI-13 | met |
+| buffer_phase_margin | at least 60 deg | 87.7 | 87.6 | 87.3 | transistors, schematic | CI-13 | met |
+| model_ratio_temp | at most 0.3 % | 0.00286 | 0.00164 | 0.000855 | model, schematic | CI-13 | met |
+| model_ratio_hum | at most 0.3 % | 0.0119 | 0.000179 | 0.0408 | model, schematic | CI-13 | met |
+| rh_monotonic | at most 0 steps | 0 | 0 | 0 | model, schematic | CI-13 | met |
+| trimmed_error | at most 0.5 C, 20 samples | not run | 0.158 | not run | model, schematic | CI-13 | met |
+| ratio_sigma | reported, 20 samples | not run | 4.58 % | not run | model, schematic | CI-13 | reported |
+| logic_bench | at most 0 checks |  | 0 |  | RTL | CI-13 | met |
+| logic_reset | at most 0 outputs |  | 0 |  | RTL | CI-13 | met |
+| flow_violations | at most 0 violations |  | 0 |  | OpenROAD flow | CI-13 | met |
+| flow_setup_slack | at least 0 ns |  | 78.6 |  | OpenROAD flow | CI-13 | met |
+| flow_hold_slack | at least 0 ns |  | 0.179 |  | OpenROAD flow | CI-13 | met |
+| rh_span | at least 10 counts | 12 | 13 | 14 | model, schematic | CI-13 | met |
+| trimmed_error_corner | at most 0.5 C | 0.0782 |  | 0.0484 | model, schematic | CI-13 | met |
+| idle_op_hold | at most 1 mV | 1.98e-07 | 8.2e-07 | 7.88e-05 | transistors, schematic | CI-13 | met |
+| idle_op_window | at least 0.6 V | 0.908 | 0.8 | 0.7 | transistors, schematic | CI-13 | met |
+| bias_kick_shift | at most 50 ppm | 2.25 | 2.81 | 2.33 | transistors, schematic | CI-13 | met |
+| release_precharge_temp | at most 5 mV | 0.518 | 0.31 | 0.348 | transistors, schematic | CI-13 | met |
+| release_precharge_hum | at most 5 mV | 0.517 | 0.308 | 0.349 | transistors, schematic | CI-13 | met |
+| release_first_half_temp | at most 1 % | 0.465 | 0.526 | 0.612 | transistors, schematic | CI-13 | met |
+| release_first_half_hum | at most 1 % | 0.494 | 0.527 | 0.596 | transistors, schematic | CI-13 | met |
+| release_abort_precharge | at most 5 mV | 0.526 |  |  | transistors, schematic | CI-13 | met |
+| release_abort_first_half | at most 1 % | 0.475 |  |  | transistors, schematic | CI-13 | met |
+| gen_mismatch_ratio37 | reported, 20 samples | not run | 4.59 % | not run | transistors, schematic | CI-13 | reported |
+| gen_mismatch_ptat_gain | sigma/mean at most 2 %, 20 samples | not run | 1.42 % | not run | transistors, schematic | CI-13 | met |
+| idle_current | at most 25 uA |  | 23.5 |  | transistors, schematic | CI-13 | met |
+| level_shift_delay | at most 20 ns | 4.8 | 3.74 | 3.19 | transistors, schematic | CI-13 | met |
+| layout_tie_distance | at most 0 areas |  | 0 |  | drawn core | CI-13 | met |
+| layout_wide_space | at most 0 spaces |  | 0 |  | drawn core | CI-13 | met |
+| layout_well_space | at most 0 pairs |  | 0 |  | drawn core | CI-13 | met |
+| leaf_drc | at most 0 errors |  | 0 |  | drawn leaves | CI-13 | met |
+| leaf_lvs | at most 0 leaves |  | 0 |  | drawn leaves | CI-13 | met |
+| leaf_rules | at most 0 violations |  | 0 |  | drawn leaves | CI-13 | met |
 <!-- end of rows -->
 
 On the capacitance-only extraction of the drawn core, `make extracted` runs the pulling bench at every corner, with
-the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by both oscillators (ext-2, extracted core):
+the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by both oscillators (ext-4, extracted core):
 
 | Row | Limit | slow_cold | typ | fast_hot | Source | Run |
 |---|---|---|---|---|---|---|
-| pulling | at most 200 ppm | 6.48 | 18.1 | 33.3 | transistors, extracted core | ext-2 |
-| pulling_stretch | at most 50 ppm | 6.48 | 18.1 | 33.3 | transistors, extracted core | ext-2 |
+| pulling | at most 200 ppm | 4.43 | 13.4 | 27.7 | transistors, extracted core | ext-4 |
+| pulling_stretch | at most 50 ppm | 4.43 | 13.4 | 27.7 | transistors, extracted core | ext-4 |
 
 signoff's own table for that run labels these values "on the schematic", although the netlist of trevik_core in its
-run folder is Magic's extraction with 656 capacitors and no estimated wire load; only ptat_gen and ref_gen around it
+run folder is Magic's extraction with 576 capacitors and no estimated wire load; only ptat_gen and ref_gen around it
 are schematics.
 
 The runs:
@@ -110,11 +110,16 @@ The runs:
 - ext-3: the same slice, the leaves of ce9f5ba on the schematic core against those of a97bd0c on the
   capacitance-only extraction of the redrawn core (a configuration like `benches/extracted.toml` with the sign-off
   solver options), started together on one machine.
-- CI-11: the clean-clone `.ci/run` of commit 62b7e8d, beside an unchanged copy of the shared folder, with an
-  empty HOME. It took 49.9 minutes on 8 cores. pytest passed (92 tests), and `signoff/trevik_core.toml` and
-  `signoff/trevik.toml` both gave SIGNOFF PASS, the latter with 43 of 43 spec items and all four faults. The table is
-  written from CI-11's `values.csv` by `doc/rows.py`; the trim's 20 samples ran at typ alone, as signoff runs a row
-  with samples.
+- CI-13: the clean-clone `.ci/run` of commit 29dd4c9, the redrawn drive and latch, beside an unchanged copy of the
+  shared folder, with an empty HOME and the machine otherwise idle. rc 0, 44.9 minutes and 308 CPU-minutes on 8
+  cores. pytest passed (92 tests), and `signoff/trevik_core.toml` (212 devices and 15 ports in LVS) and
+  `signoff/trevik.toml` both gave SIGNOFF PASS, the latter with 43 of 43 spec items and all four faults. The table
+  is written from CI-13's `values.csv` by `doc/rows.py`; the trim's 20 samples ran at typ alone, as signoff runs a
+  row with samples. The commits after 29dd4c9 change only README.md, doc/ and the reasons in `signoff/pending`.
+- CI-11: the clean-clone `.ci/run` of commit 62b7e8d, the former drive and latch, beside an unchanged copy of the
+  shared folder, with an empty HOME. It took 49.9 minutes on 8 cores. pytest passed (92 tests), and
+  `signoff/trevik_core.toml` and `signoff/trevik.toml` both gave SIGNOFF PASS, the latter with 43 of 43 spec items
+  and all four faults.
 - CI-12: the same clean-clone `.ci/run` on commit 3e6d5a0, whose circuits, benches and configuration are those of
   CI-11 and of main, started once base-1 had ended. rc 0, 53.5 minutes and 383 CPU-minutes, pytest passed (92
   tests), SIGNOFF PASS for both configurations, and every value in its `values.csv` equal to CI-11's. Its
@@ -129,6 +134,10 @@ The runs:
 - len-1: the supply and model benches of commit 01baedf (sixteen cycles) and of commit 12cc990 (four cycles after
   the first) through `signoff sim`, each corner's pair started together on one machine, with 5 to 10 processes on
   it. The CPU time section has the figures.
+- ext-4: `make extracted` on commit a97bd0c, the redrawn drive and latch, at every corner on the capacitance-only
+  extraction of the redrawn core, three processes on the machine; 12.5 to 13.2 CPU-minutes a corner. One scaling of
+  C_RH left the check at 1.000836, 1.000794 and 1.000745 at slow_cold, typ and fast_hot, and the secant run put B
+  alone at 1.0009988, 1.0010047 and 1.0010022.
 - ext-2: `make extracted` on the pulling bench of commit 12cc990 with the `benches/extracted.toml` of commit
   1628193, at every corner on the capacitance-only extraction of the drawn core. A first attempt with the whole
   circuit's solver options stopped at the operating point at typ (Design failures, operating point of the pulling
@@ -199,50 +208,67 @@ cause, the diagnosis and every solver trial.
 
 ### CPU time
 
-Each run is one single-thread ngspice process, and CI runs eight at once. CPU and wall time of each run of CI-11,
+Each run is one single-thread ngspice process, and CI runs eight at once. CPU and wall time of each run of CI-13,
 read from its run folder by `python3 doc/cpu.py build/signoff/trevik` (the logic bench, the flow, the rules and the
-leaves print no CPU time; the faults, 148 s of wall time in all, are not counted; the noise bench is not run by
+leaves print no CPU time; the faults, 135 s of wall time in all, are not counted; the noise bench is not run by
 `signoff run`, since no row uses it):
 
 | Bench | Runs | CPU minutes of each run | Wall minutes, longest run |
 |---|---|---|---|
-| conv_temp | 3 | fast_hot 48.2, slow_cold 41.7, typ 43.9 | 46.2 |
-| conv_hum | 3 | fast_hot 44.3, slow_cold 46.5, typ 44.5 | 44.3 |
-| pulling | 3 | fast_hot 12.4, slow_cold 14.2, typ 13.6 | 14.2 |
-| model | 3 | fast_hot 4.8, slow_cold 5.4, typ 4.1 | 5.5 |
-| supply | 3 | fast_hot_temp_37 3.9, slow_cold_temp_37 2.7, typ_temp_37 2.9 | 3.9 |
-| idd | 1 | typ 3.1 | 3.1 |
-| bias_kick | 3 | fast_hot 1.8, slow_cold 1.4, typ 1.2 | 1.8 |
-| flow | 1 | not printed by the run | 1.6 |
-| abort | 1 | slow_cold 1.4 | 1.4 |
-| leaves | 1 | not printed by the run | 1.3 |
-| trim | 20 | 0.2 to 0.2 each | 0.3 |
-| trim_corner | 2 | fast_hot 0.2, slow_cold 0.2 | 0.3 |
-| logic | 1 | not printed by the run | 0.3 |
+| conv_temp | 3 | fast_hot 43.1, slow_cold 34.8, typ 36.9 | 41.5 |
+| conv_hum | 3 | fast_hot 40.4, slow_cold 40.5, typ 36.9 | 38.1 |
+| pulling | 3 | fast_hot 10.6, slow_cold 11.0, typ 10.4 | 11.1 |
+| model | 3 | fast_hot 4.5, slow_cold 4.8, typ 3.6 | 4.9 |
+| supply | 3 | fast_hot_temp_37 3.5, slow_cold_temp_37 2.2, typ_temp_37 2.4 | 3.5 |
+| idd | 1 | typ 2.4 | 2.4 |
+| leaves | 1 | not printed by the run | 2.2 |
+| flow | 1 | not printed by the run | 1.7 |
+| bias_kick | 3 | fast_hot 1.5, slow_cold 1.3, typ 1.1 | 1.5 |
+| abort | 1 | slow_cold 1.2 | 1.3 |
+| trim | 20 | 0.2 to 0.3 each | 0.3 |
+| logic | 1 | not printed by the run | 0.2 |
+| trim_corner | 2 | fast_hot 0.2, slow_cold 0.2 | 0.2 |
 | startup | 3 | fast_hot 0.1, slow_cold 0.1, typ 0.1 | 0.1 |
-| idle_op | 3 | fast_hot 0.0, slow_cold 0.1, typ 0.1 | 0.1 |
+| idle_op | 3 | fast_hot 0.0, slow_cold 0.1, typ 0.0 | 0.1 |
 | gen_temp | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 | levels | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 | gen_mismatch | 20 | 0.0 to 0.0 each | 0.0 |
 | rules | 1 | not printed by the run | 0.0 |
 | buf_stb | 3 | fast_hot 0.0, slow_cold 0.0, typ 0.0 | 0.0 |
 
-total: 347.9 CPU-minutes printed by 77 runs
+total: 299.1 CPU-minutes printed by 77 runs
 
-The whole of CI-11 took 49.9 minutes and 356 CPU-minutes on 8 cores, timed by `/usr/bin/time` around `.ci/run`,
-against the aim of 30 minutes. The build, pytest and the core's configuration take the first 1.2 minutes. The six
-conversions then start first, as the first rows of the locked limits, and end 40 to 47 minutes in, conv_temp at
-fast_hot last. Every other bench runs on the two remaining workers and ends by 42 minutes, and the four planted
-faults take the last 2.5 minutes.
+The whole of CI-13 took 44.9 minutes and 308 CPU-minutes on 8 cores, timed by `/usr/bin/time` around `.ci/run`,
+against the aim of 30 minutes. The build, pytest and the core's configuration take the first 1.1 minutes. The six
+conversions start first, as the first rows of the locked limits, and end 34 to 42 minutes in, conv_temp at fast_hot
+last. Every other bench runs on the two remaining workers, and the four planted faults take the last 2.3 minutes.
 
-CI-8's 118 minutes and 794 CPU-minutes came from another machine, so those figures are not compared with CI-11's.
-base-1, the clean-clone `.ci/run` of commit 01baedf, whose benches are those of CI-8, ran on this machine alone right
-after CI-11 and took 61.5 minutes and 402 CPU-minutes, so the machine of CI-8 was 1.9 times slower on the same run.
-At that ratio CI-11 and CI-12 would take about 96 and 103 minutes there; those figures are scaled, not run. CI-11 and
-CI-12, with the same benches on the same machine, differ by 7 % in wall time and by 7 to 10 % in each
-conversion's CPU, so runs made one after the other compare only to that spread. Against base-1 the conversions took 4
-to 7 % less CPU in CI-11 and 0 to 4 % more in CI-12. The savings of the shortened benches were therefore measured
-side by side (len-1), each corner's pair started together on one machine:
+The drive and the latch were rebuilt to take their run gating off the decision path (Design failures, run gating on
+the drive's decision path, and run stack in the latch's qb gate). The saving was measured side by side on the first
+1.2 ms of conv_temp, the release and about 50 decisions, with the landed leaves of commit ce9f5ba and the new ones of
+commit a97bd0c started together on one machine (lean-4, schematic core):
+
+| Corner | Landed leaves | New leaves | CPU | Timepoints |
+|---|---|---|---|---|
+| typ | 247.3 s, 63,034 timepoints | 194.3 s, 54,485 timepoints | 79 % | 86 % |
+| slow_cold | 205.7 s, 51,762 timepoints | 170.1 s, 45,790 timepoints | 83 % | 88 % |
+| fast_hot | 352.4 s, 88,585 timepoints | 290.5 s, 81,373 timepoints | 82 % | 92 % |
+
+The core takes its layout key in CI only if the same slice on the extracted core with the new leaves costs at most
+85 % of the slice on the schematic core with the landed leaves at every corner. Side by side (ext-3) it cost 86 % at
+typ (232.8 s against 272.0 s), 86 % at slow_cold (189.7 s against 219.9 s) and 93 % at fast_hot (334.8 s against
+361.9 s), so the key stays out and the pulling rows on the extracted core stay with `make extracted` (ext-4).
+
+Runs made one after the other on one machine compare only to their spread. CI-11 and CI-12, the same benches and
+leaves on the machine of CI-13, took 49.9 and 53.5 minutes and 356 and 383 CPU-minutes, and differed by 7 to 10 % in
+each conversion's CPU. CI-13's conversions took 34.8 to 43.1 CPU-minutes against 41.7 to 48.2 in CI-11, which agrees
+with the slices but is not the measurement of the saving. CI-8's 118 minutes came from another machine. base-1, the
+clean-clone `.ci/run` of commit 01baedf, whose benches are those of CI-8, took 61.5 minutes and 402 CPU-minutes on the
+machine of CI-11, so the machine of CI-8 was 1.9 times slower on the same run. At that ratio CI-13 would take about
+85 minutes there; that figure is scaled, not run.
+
+The bench lengths were cut in the landing before, and those savings were measured side by side (len-1), each
+corner's pair started together on one machine:
 
 | Bench | Corner | Sixteen cycles, commit 01baedf | Four cycles after the first, commit 12cc990 | Share |
 |---|---|---|---|---|
@@ -315,7 +341,7 @@ source, runs `make test` and prints `signoff/pending`. Outside CI, `make crossin
 crossings of process, supply and temperature, and `make layout` draws and checks the capacitor array. `make logic`,
 `make flow` and `make rules` run the logic bench, the logic flow and the own layout rule counts alone. `make model`
 runs the model bench at typical and `make trim` the trim of 20 mismatch samples. `make extracted` runs the pulling
-bench at every corner on the extracted core, about 17 CPU-minutes a corner (ext-2). `doc/rows.py` writes the table of
+bench at every corner on the extracted core, about 13 CPU-minutes a corner (ext-4). `doc/rows.py` writes the table of
 rows from stored runs, and `doc/plots/make_plots.py` the datasheet's plots.
 
 ## Layout of the repository
