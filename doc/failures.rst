@@ -294,8 +294,8 @@ Run gating on the drive's decision path
         - 12.5 % less
 
    Oscillator A's period grew by 4.6, 10.9 and 18.3 ns at slow_cold, typ and fast_hot, against 43 to 51 us, and the
-   ratio of the two frequencies moved by 19, 2 and 36 ppm. Each capacitor sat 0.3 to 1.2 mV above V_L at release,
-   against 1.0 to 2.1 mV before.
+   ratio of the two frequencies moved by 19, 2 and 36 ppm. Each capacitor sat within 0.3 to 1.2 mV of V_L at
+   release, against 1.0 to 2.1 mV before.
 
 Run stack in the latch's qb gate
    sr_latch cleared qb while run was low through a run_n NMOS and a run_n PMOS in its three-high pull-up stack, with
