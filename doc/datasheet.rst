@@ -59,7 +59,9 @@ Ports
    * - CRH
      - analog
      - VDDA
-     - humidity sensor to VSS
+     - humidity sensor to VSS, taken as a pure capacitance. In temperature mode mode_sw holds CRH on the output of
+       osc B's own V_L follower, which is also osc B's lower threshold, so a DC leakage from CRH shifts the
+       temperature reading. The trimmed temperature accuracy holds only when CRH has no such leakage.
    * - RST_N
      - in
      - VDDD
@@ -111,8 +113,10 @@ Operating conditions
      - tt, ss and ff MOS with typical, worst-case and best-case passives and bipolars
      - ss with wcs at slow_cold, ff with bcs at fast_hot
    * - Humidity sensor at CRH
-     - 25.92 pF at 0 %RH, rising by 0.0133 pF/%RH
-     - 50 %RH in the conversions
+     - 25.92 pF at 0 %RH, rising by 0.0133 pF/%RH, taken as a pure capacitance. A DC leakage at CRH loads osc B's
+       V_L follower in temperature mode and shifts the temperature reading, so the trimmed temperature accuracy
+       holds only without it.
+     - 50 %RH in the conversions, a capacitor alone
 
 Conversion timing
 -----------------
@@ -203,10 +207,11 @@ corner, over the samples where the row has them. The runs are named in the READM
 
 .. include:: rows.rst
 
-The humidity rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling rows
-are written for the extracted core. In the table their figures come from the schematic core. On the
-capacitance-only extraction of the drawn core, with the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by
-both oscillators, ``make extracted`` gives the following (ext-4, extracted core).
+The trim rows, trimmed_error and ratio_sigma, leave out the oscillators' own mismatch (One-point trim). The humidity
+rows have one sensor value in the conversions, 50 %RH, and the model sweeps the rest. The pulling rows are written for
+the extracted core. In the table their figures come from the schematic core. On the capacitance-only extraction of the
+drawn core, with the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by both oscillators, ``make extracted``
+gives the following (ext-4, extracted core).
 
 .. list-table::
    :header-rows: 1
@@ -240,8 +245,8 @@ Plots
 
 .. figure:: plots/trimmed_error.png
 
-   Error of the 20 mismatch samples at typ after the one-point trim at 37 C, read through the nominal curve (model,
-   sim-3).
+   Error of the trim bench's 20 mismatch samples at typ after the one-point trim at 37 C, read through the nominal
+   curve (model, sim-3). The samples hold the mismatch of the generators, threshold followers and capacitors only.
 
 .. figure:: cap_array.png
 
@@ -258,8 +263,14 @@ dN = N37 - N37nom. Because a code offset cannot remove a gain error, the offset 
     N_trimmed = N N37nom / (N37nom + dN)
 
 and the trimmed code is read through the nominal curve of the typical corner. Over 30 to 45 C the worst error of 20
-mismatch samples is 0.16 C at each corner, and a part at slow_cold or fast_hot trimmed this way and read through the
-typical curve is within 0.08 C.
+mismatch samples is 0.16 C at each corner (model, sim-3), and a part at slow_cold or fast_hot trimmed this way and
+read through the typical curve is within 0.08 C.
+
+The 0.16 C and the untrimmed ratio sigma, 4.58 % at typ and 37 C (row ratio_sigma, model, CI-13), come from the trim
+bench. It runs ptat_gen, ref_gen, the four threshold followers, C_REF and C_T with the kit's mismatch, with I_T and
+I_REF into plain diodes. The oscillators' own input mirrors, current source and sink, mode_sw and comparators are not
+run in it, so both figures leave out their mismatch, and the reported sigma understates that of the chip's untrimmed
+temperature-mode ratio. A stored offset dN or a screening window sized from 4.58 % is therefore too narrow.
 
 A worked example in 16-bit mode:
 

@@ -304,3 +304,10 @@ those named in the README's results.
        follower's tail while START is high.
      - A wake at slow_cold with both of osc B's capacitors at 0 V, printing the release figures.
      - Not built, since there is no sleep mode yet
+   * - R34
+     - The datasheet left unstated that leakage at CRH shifts the temperature reading, and that the trim bench's
+       ratio sigma leaves out the oscillators' mismatch.
+     - low
+     - Datasheet, README and model notes state both.
+     - No bench: text only.
+     - none

@@ -87,6 +87,11 @@ the resolution of each mode, the humidity baseline, the trim and the noise estim
 | leaf_rules | at most 0 violations |  | 0 |  | drawn leaves | CI-13 | met |
 <!-- end of rows -->
 
+The trim bench gives trimmed_error and ratio_sigma. It runs ptat_gen, ref_gen, the four threshold followers, C_REF and
+C_T with the kit's mismatch, with I_T and I_REF into plain diodes. The oscillators' own input mirrors, current source
+and sink, mode_sw and comparators are not run in it, so both figures leave out their mismatch, and ratio_sigma
+understates the sigma of the chip's untrimmed temperature-mode ratio.
+
 On the capacitance-only extraction of the drawn core, `make extracted` runs the pulling bench at every corner, with
 the drawn rails' 16.3 ohm in VDDA and 17.8 ohm in VSS shared by both oscillators (ext-4, extracted core):
 
