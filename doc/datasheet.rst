@@ -246,7 +246,7 @@ Plots
 .. figure:: plots/trimmed_error.png
 
    Error of the trim bench's 20 mismatch samples at typ after the one-point trim at 37 C, read through the nominal
-   curve (model, sim-3). The samples hold the mismatch of the generators, threshold followers and capacitors only.
+   curve (model, sim-3). The oscillators themselves are not run in these samples.
 
 .. figure:: cap_array.png
 
@@ -270,7 +270,8 @@ The 0.16 C and the untrimmed ratio sigma, 4.58 % at typ and 37 C (row ratio_sigm
 bench. It runs ptat_gen, ref_gen, the four threshold followers, C_REF and C_T with the kit's mismatch, with I_T and
 I_REF into plain diodes. The oscillators' own input mirrors, current source and sink, mode_sw and comparators are not
 run in it, so both figures leave out their mismatch, and the reported sigma understates that of the chip's untrimmed
-temperature-mode ratio. A stored offset dN or a screening window sized from 4.58 % is therefore too narrow.
+temperature-mode ratio. A range for the stored offset dN, or a screening window, sized from 4.58 % is therefore
+too narrow.
 
 A worked example in 16-bit mode:
 

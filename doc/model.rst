@@ -167,7 +167,7 @@ and C_T by AC at 37 C, and runs the model at each step. The same sweep without t
 gives the nominal curve. The overhead is left out of both curves, because one overhead run costs about 45 s and the
 overhead is 0.7 % of a half period in both oscillators alike.
 
-The mismatch in the samples is therefore that of ptat_gen, ref_gen, the four threshold followers, C_REF and C_T, with
+The samples' curves therefore carry the mismatch of ptat_gen, ref_gen, the four threshold followers, C_REF and C_T, with
 I_T and I_REF into plain diodes. The oscillators' own input mirrors, current source and sink, mode_sw and comparators
 are not run in this bench, so trimmed_error and ratio_sigma below leave out their mismatch, and ratio_sigma understates
 the sigma of the chip's untrimmed temperature-mode ratio.
