@@ -115,6 +115,13 @@ The runs:
 - ext-3: the same slice, the leaves of ce9f5ba on the schematic core against those of a97bd0c on the
   capacitance-only extraction of the redrawn core (a configuration like `benches/extracted.toml` with the sign-off
   solver options), started together on one machine.
+- CI-14: the clean-clone `.ci/run` of commit 64659ee, whose circuits, benches and configuration are those of CI-13,
+  beside an unchanged copy of the shared folder, with an empty HOME and the machine otherwise idle, on another
+  machine than CI-13's. rc 0, 74.9 minutes and 538 CPU-minutes on 8 cores, timed by `/usr/bin/time` around
+  `.ci/run` (user and system time), and 526 CPU-minutes printed by the runs (`doc/cpu.py`), the conversions 63.5 to
+  71.5 each. pytest passed (92 tests), and `signoff/trevik_core.toml` and `signoff/trevik.toml` both gave SIGNOFF
+  PASS, the latter with 43 of 43 spec items and all four faults. `doc/rows.py` on its run folder writes the table
+  above unchanged. It was not run beside CI-13, so its times say nothing of a change in cost.
 - CI-13: the clean-clone `.ci/run` of commit 29dd4c9, the redrawn drive and latch, beside an unchanged copy of the
   shared folder, with an empty HOME and the machine otherwise idle. rc 0, 44.9 minutes and 308 CPU-minutes on 8
   cores. pytest passed (92 tests), and `signoff/trevik_core.toml` (212 devices and 15 ports in LVS) and
@@ -271,6 +278,8 @@ with the slices but is not the measurement of the saving. CI-8's 118 minutes cam
 clean-clone `.ci/run` of commit 01baedf, whose benches are those of CI-8, took 61.5 minutes and 402 CPU-minutes on the
 machine of CI-11, so the machine of CI-8 was 1.9 times slower on the same run. At that ratio CI-13 would take about
 85 minutes there; that figure is scaled, not run.
+The last clean-clone run, CI-14, of the same circuits and benches on a third machine, took 74.9 minutes and 538
+CPU-minutes.
 
 The bench lengths were cut in the landing before, and those savings were measured side by side (len-1), each
 corner's pair started together on one machine:
